@@ -1,0 +1,1 @@
+"""Vernier TDC sizing and cell generation for IHP SG13G2."""
