@@ -1,0 +1,108 @@
+# Schematic writer tests
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bucketvernier import __main__ as cli
+from bucketvernier import design, netlist
+from designfile import dump
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "coarse_tdc.toml"
+
+
+def devices(text):
+    found = []
+    for line in text.splitlines():
+        if line.startswith("XM"):
+            name, drain, gate, source, bulk, model, *params = line.split()
+            values = dict(item.split("=") for item in params)
+            found.append((name, drain, gate, source, bulk, model, values))
+    return found
+
+
+def width(values):
+    return float(values["w"].rstrip("u"))
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return design.load(DESIGN)
+
+
+def test_every_cell_is_written(tmp_path):
+    written = netlist.write_all(DESIGN, tmp_path)
+    print("wrote", [path.name for path in written])
+    assert sorted(path.stem for path in written) == sorted(netlist.CELLS)
+    for path in written:
+        text = path.read_text()
+        header = re.search(r"^\.subckt (\S+) (.*)$", text, re.M)
+        assert header.group(1) == path.stem
+        assert header.group(2) == netlist.PORTS[path.stem]
+        assert " m=" not in text
+
+
+def test_stage_loads_each_node_with_the_other_line(sizes):
+    for edge in ("fall", "rise"):
+        found = devices(netlist.subckt(f"stage_{edge}", sizes))
+        on_start = {name: width(v) for name, d, g, s, b, model, v in found if g == "SIN" and model.endswith("nmos")}
+        on_stop = {name: width(v) for name, d, g, s, b, model, v in found if g == "TIN" and model.endswith("nmos")}
+        print(edge, "START node gates", on_start, "STOP node gates", on_stop)
+        assert on_start["XMSTARTN"] == pytest.approx(sizes["start"]["nmos"].w)
+        assert on_start["XMDUMSN"] == pytest.approx(sizes["stop"]["nmos"].w)
+        assert on_stop["XMSTOPN"] == pytest.approx(sizes["stop"]["nmos"].w)
+        assert on_stop["XMDUMTN"] == pytest.approx(sizes["start"]["nmos"].w)
+        assert sorted(on_start.values()) == sorted(on_stop.values())
+
+
+def test_trim_bank_is_binary_weighted(sizes):
+    for edge in ("fall", "rise"):
+        unit = sizes["trim"][f"cap_{edge}"]
+        found = devices(netlist.subckt(f"trim_{edge}", sizes))
+        caps = [v for name, d, g, s, b, model, v in found if g == "NODE"]
+        weights = [width(v) / unit.w for v in caps]
+        print(edge, "capacitor weights", weights)
+        assert weights == pytest.approx([2**bit for bit in range(netlist.TRIM_BITS)] * unit.count)
+        for name, drain, gate, source, bulk, model, values in found:
+            if gate.startswith("TRIM"):
+                assert source == "VSS", "a switch must sit on the ground side"
+
+
+def test_count_repeats_the_instance(tmp_path):
+    data = tomllib.loads(DESIGN.read_text())
+    data["start"]["pmos"]["count"] = 3
+    data["start"]["nmos"]["count"] = 3
+    sizes = design.parse(dump(data))
+    found = devices(netlist.subckt("stage_fall", sizes))
+    copies = [name for name, *rest in found if name.startswith("XMSTARTP")]
+    print("START pmos copies", copies)
+    assert copies == ["XMSTARTP_0", "XMSTARTP_1", "XMSTARTP_2"]
+
+
+def test_arbiters_are_symmetric(sizes):
+    for cell in ("arb_nand", "arb_nor"):
+        found = devices(netlist.subckt(cell, sizes))
+        on_a = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "A")
+        on_b = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "B")
+        print(cell, "A gates", on_a, "B gates", on_b)
+        assert on_a and on_a == on_b
+
+
+def test_missing_design_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "cells"
+    status = cli.main(["netlist", "--design", str(tmp_path / "absent.toml"), "--out", str(out)])
+    assert status == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_wrong_kit_writes_nothing(tmp_path, capsys):
+    bad = tmp_path / "nokit.toml"
+    bad.write_text(DESIGN.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", "--design", str(bad), "--out", str(out)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists()
+
