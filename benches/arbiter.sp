@@ -64,6 +64,7 @@ let nsteps = 11
 let settle = 0.4e-9
 let step = 0
 let tstop = 0
+let tend = 0
 let lev = 0
 let vsup = 0
 let tmp = 0
@@ -159,6 +160,7 @@ while step < nsteps
     alterparam d_{$flav} = $&tmp
   end
   reset
+  let tend = tstop - 2e-12
   tran 1p $&tstop 0 2p
   foreach flav nand nor
     if ok_$flav = 1
@@ -174,8 +176,8 @@ while step < nsteps
     if ok_$flav = 1
       meas tran ta when v(a_{$flav})=$&lev cross=1
       meas tran tb when v(b_{$flav})=$&lev cross=1
-      meas tran qend find v(q_{$flav}) at=$&tstop
-      meas tran qnend find v(qn_{$flav}) at=$&tstop
+      meas tran qend find v(q_{$flav}) at=$&tend
+      meas tran qnend find v(qn_{$flav}) at=$&tend
       let skew_{$flav} = tb - ta
       let win_{$flav} = qend - qnend
       if step < 0 & abs(win_$flav) < lev

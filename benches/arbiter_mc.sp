@@ -49,9 +49,10 @@ set num_threads=1
 * Declare every value kept across runs
 let span = 25e-12
 let nsteps = 8
-let settle = 0.3e-9
+let settle = 1.0e-9
 let step = 0
 let tstop = 0
+let tend = 0
 let lev = 0
 let tmp = 0
 foreach flav nand nor
@@ -114,13 +115,14 @@ while step < nsteps
     alterparam d_{$flav} = $&tmp
   end
   reset
+  let tend = tstop - 2e-12
   tran 1p $&tstop 0 5p
   foreach flav nand nor
     if ok_$flav = 1
       meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
       meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
-      meas tran qend find v(q_{$flav}) at=$&tstop >> measures.log
-      meas tran qnend find v(qn_{$flav}) at=$&tstop >> measures.log
+      meas tran qend find v(q_{$flav}) at=$&tend >> measures.log
+      meas tran qnend find v(qn_{$flav}) at=$&tend >> measures.log
       let skew_{$flav} = tb - ta
       if qend > qnend
         let hi_{$flav} = try_$flav

@@ -17,7 +17,7 @@ from .draw import (
     Canvas,
     nm,
 )
-from .gates import frame
+from .gates import COPY_SPACE, frame
 
 RAILS = ("VDD", "VSS")
 RAIL = 0.4
@@ -25,7 +25,6 @@ NMOS_Y = 1.0
 RAIL_TO_PMOS = 0.6
 STRAP_X = 0.26
 EDGE = 0.58
-COPY_SPACE = 0.3
 BAR = METAL1_WIDTH
 PAD_WIDTH = VIA + 2 * VIA_ENDCAP
 CONTACT_HEIGHT = 0.35
@@ -148,20 +147,21 @@ class Plan:
 
 
 # Flavours
+# Columns that touch the other half's latch node stand next to the axis, to keep the latch nodes short
 def nand_half(gate, request, own, other, cross, grant):
     return [
-        Column(other, Part(gate["nmos"], "VSS", cross), Part(gate["pmos"], "VDD", own)),
         Column(request, Part(gate["nmos"], cross, own), Part(gate["pmos"], "VDD", own)),
+        Column(other, Part(gate["nmos"], "VSS", cross), Part(gate["pmos"], "VDD", own)),
         Column(own, Part(gate["filter_nmos"], "VSS", grant), Part(gate["filter_pmos"], other, grant)),
     ]
 
 
 def nor_half(gate, request, own, other, cross, grant, out):
     return [
-        Column(other, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], cross, own)),
-        Column(request, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], "VDD", cross)),
-        Column(own, Part(gate["filter_nmos"], other, grant), Part(gate["filter_pmos"], "VDD", grant)),
         Column(grant, Part(gate["out_nmos"], "VSS", out), Part(gate["out_pmos"], "VDD", out)),
+        Column(request, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], "VDD", cross)),
+        Column(other, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], cross, own)),
+        Column(own, Part(gate["filter_nmos"], other, grant), Part(gate["filter_pmos"], "VDD", grant)),
     ]
 
 
@@ -169,7 +169,8 @@ def nor_half(gate, request, own, other, cross, grant, out):
 class Flavour:
     """Columns of both halves and the channel rows from the bottom up.
 
-    A row names its nets; NET< and NET> are the left and right parts of a twisted net, and VSS is a shield.
+    A row names its nets (none for a spacer). NET< and NET> are the left and right parts of a twisted net,
+    and VSS is a shield.
     """
 
     section: str
@@ -178,8 +179,11 @@ class Flavour:
     twists: tuple
 
 
-# Ports run between shields and the latch nodes swap rows at the axis, so both halves see the same neighbours
-PORT_ROWS = (("VSS",), ("A",), ("VSS",), ("B",), ("VSS",), ("Q",), ("QN",), ("VSS",))
+# Ports run between VSS shields on the side of the channel that the latch nodes do not cross, and the latch
+# nodes swap rows at the axis so that both halves see the same neighbours. Empty rows beside the inputs halve
+# the load that the arbiter adds to the line nodes. The two latch-node rows stay one row apart, because their
+# mutual capacitance slows the latch, and the stack nodes sit next to the devices that they join.
+PORT_ROWS = (("VSS",), (), ("A",), (), ("VSS",), (), ("B",), (), ("VSS",), ("Q",), ("QN",), ("VSS",))
 FLAVOURS = {
     "arb_nand": Flavour(
         "nand",
@@ -187,7 +191,7 @@ FLAVOURS = {
             nand_half(gate, "A", "O1", "O2", "X1", "Q"),
             nand_half(gate, "B", "O2", "O1", "X2", "QN"),
         ),
-        (("X1", "X2"), ("O1<", "O2>"), ("O2<", "O1>"), *PORT_ROWS),
+        (("X1", "X2"), *PORT_ROWS, ("O2<", "O1>"), (), ("O1<", "O2>")),
         (("O1", "O2"),),
     ),
     "arb_nor": Flavour(
@@ -196,7 +200,7 @@ FLAVOURS = {
             nor_half(gate, "A", "O1", "O2", "X1", "G1", "Q"),
             nor_half(gate, "B", "O2", "O1", "X2", "G2", "QN"),
         ),
-        (("O1<", "O2>"), ("O2<", "O1>"), ("X1", "X2", "G1", "G2"), *PORT_ROWS),
+        (("O1<", "O2>"), ("G1", "G2"), ("O2<", "O1>"), *PORT_ROWS, ("X1", "X2")),
         (("O1", "O2"),),
     ),
 }
@@ -379,13 +383,11 @@ class Channel:
             reach[key] = (min(low, pin.x), max(high, pin.x))
         found = {key: (low - PAD_WIDTH / 2, high + PAD_WIDTH / 2) for key, (low, high) in reach.items()}
 
-        # Ports of a pair are drawn equally long
-        far = max(found[net][1] for net in LEFT_PORTS)
-        near = min(found[net][0] for net in RIGHT_PORTS)
+        # Ports span the cell as far as the straps, so that each crosses the mirror image of the other's wiring
         for net in LEFT_PORTS:
-            found[net] = (0.0, far)
+            found[net] = (0.0, self.width - STRAP_X + PAD_WIDTH / 2)
         for net in RIGHT_PORTS:
-            found[net] = (near, self.width)
+            found[net] = (STRAP_X - PAD_WIDTH / 2, self.width)
 
         # Twisted parts reach the crossover
         half_jog = METAL2_WIDTH / 2
@@ -403,10 +405,18 @@ class Channel:
                 if left - right < METAL2_SPACE - 1e-9:
                     raise RuntimeError(f"channel row {index} {row}: segments closer than {METAL2_SPACE} um")
         for bridged, jogged in self.twists:
-            inner = {self.row[bridged + "<"], self.row[jogged + ">"]}
-            outer = {self.row[bridged + ">"], self.row[jogged + "<"]}
-            if len(inner) != 1 or len(outer) != 1 or abs(min(inner) - min(outer)) != 1:
-                raise RuntimeError(f"twisted pair {bridged}/{jogged} must swap between two neighbouring rows")
+            first = {self.row[bridged + "<"], self.row[jogged + ">"]}
+            second = {self.row[bridged + ">"], self.row[jogged + "<"]}
+            if len(first) != 1 or len(second) != 1 or first == second:
+                raise RuntimeError(f"twisted pair {bridged}/{jogged} must swap between two rows")
+
+            # The jog crosses the rows between them at the axis
+            reach = METAL2_WIDTH / 2 + METAL2_SPACE
+            for index in range(min(first | second) + 1, max(first | second)):
+                for key in self.rows[index]:
+                    left, right = (0.0, self.width) if key == SHIELD else self.extent[key]
+                    if left < self.axis + reach and right > self.axis - reach:
+                        raise RuntimeError(f"channel row {index} blocks the crossover of {bridged}/{jogged}")
 
         # A vertical from below must stop under one from above at nearly the same x
         for low in pins:

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import trim
 from .draw import VIA, Canvas, snap_up
-from .gates import COPY_SPACE, RAIL, Row
+from .gates import COPY_SPACE, RAIL, Row, copies, ties
 
 # Gate row plan (um)
 BAR_HALF = 0.08
@@ -102,19 +102,10 @@ def row_extent(sizes, edge):
     return width, RaisedRow(*row_heights(sizes)).top
 
 
-def _copies(canvas, kind, device, x, y):
-    placed = []
-    for _ in range(device.count):
-        transistor = canvas.transistor(kind, device.w, device.l, device.ng, x, y)
-        placed.append(transistor)
-        x = transistor.activ[2] + COPY_SPACE
-    return placed
-
-
 def inverter(canvas, row, slot):
     """Draw one inverter of any ng, l and count; its drains meet on a Metal1 bar in the gate row."""
-    lower = _copies(canvas, "nmos", slot.pair["nmos"], slot.x, row.nmos_y)
-    upper = _copies(canvas, "pmos", slot.pair["pmos"], slot.x, row.pmos_y)
+    lower = copies(canvas, "nmos", slot.pair["nmos"], slot.x, row.nmos_y)
+    upper = copies(canvas, "pmos", slot.pair["pmos"], slot.x, row.pmos_y)
     gate_y = row.gate_y
 
     # Sources to the rails
@@ -165,7 +156,7 @@ def _frame(canvas, row, width, pmos_span, strap):
     canvas.box("nwell", 0, row.pmos_y - 0.31, width, row.top + 0.45)
     canvas.box("psd", pmos_span[0] - 0.18, row.pmos_y - 0.3, pmos_span[1] + 0.18, row.pmos_y + row.pmos_height + 0.3)
     canvas.ntap(0.3, row.vdd_bottom + 0.05, width - 0.6)
-    trim.ties(canvas, width, row.base)
+    ties(canvas, width, row.base)
 
 
 def pitch(sizes):

@@ -4,13 +4,12 @@ from dataclasses import dataclass, field
 
 from ..netlist import TRIM_BITS
 from .draw import LAYERS, VIA, Canvas, snap_up
-from .gates import RAIL
+from .gates import COPY_SPACE, RAIL, copies, ties
 
 # Column plan (um from the column's left edge)
 PAD_X = 0.15
 DEVICE_X = 0.39
 COLUMN_GAP = 0.09
-COPY_SPACE = 0.3
 NODE_STRAP = 0.2
 FIRST_COLUMN = 0.66
 
@@ -211,15 +210,6 @@ def _track_via(canvas, x, y):
     canvas.box("metal1", x - STUB_HALF, y - STUB_CAP, x + STUB_HALF, y + STUB_CAP)
 
 
-def _copies(canvas, device, x, y):
-    placed = []
-    for _ in range(device.count):
-        transistor = canvas.transistor("nmos", device.w, device.l, device.ng, x, y)
-        placed.append(transistor)
-        x = transistor.activ[2] + COPY_SPACE
-    return placed
-
-
 def _gate_bar(canvas, devices, x_left, bar_y, pad_x):
     gates = [gate for device in devices for gate in device.gates]
     canvas.box("gatpoly", x_left, bar_y - 0.15, max(g[2] for g in gates), bar_y + 0.15)
@@ -230,8 +220,8 @@ def _gate_bar(canvas, devices, x_left, bar_y, pad_x):
 
 def _column(canvas, tier, x0, cap, switch, track_y):
     pad_x = x0 + PAD_X
-    switches = _copies(canvas, switch, x0 + DEVICE_X, tier.switch_y)
-    caps = _copies(canvas, cap, x0 + DEVICE_X, tier.cap_y)
+    switches = copies(canvas, "nmos", switch, x0 + DEVICE_X, tier.switch_y)
+    caps = copies(canvas, "nmos", cap, x0 + DEVICE_X, tier.cap_y)
     gate_y, half = tier.gate_y, 0.08
 
     # Switch sources to the VSS bar, drains up to the SW bar
@@ -253,14 +243,6 @@ def _column(canvas, tier, x0, cap, switch, track_y):
     _gate_bar(canvas, caps, x0, tier.node_y, pad_x)
     _stub(canvas, pad_x, gate_y, track_y)
     _track_via(canvas, pad_x, track_y)
-
-
-def ties(canvas, width, rail_y):
-    """Substrate ties along a VSS rail, kept on the grid."""
-    count = max(2, int(width // 8) + 1)
-    step = (width - 1.0) / (count - 1)
-    for index in range(count):
-        canvas.ptap(snap_up(0.25 + index * step), rail_y - 0.05)
 
 
 def build(layout, name, sizes, edge, bank):
