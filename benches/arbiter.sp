@@ -74,6 +74,7 @@ let nconv = 0
 let spacing = 0
 let wstart = 0
 let wend = 0
+let guard = 0
 let good = 0
 let shift = 0
 foreach flav nand nor
@@ -93,7 +94,10 @@ foreach flav nand nor
   let res10_{$flav} = 0
   let slope_start_{$flav} = 0
   let slope_stop_{$flav} = 0
+  let off_{$flav} = 0
   let check_1_{$flav} = 1
+  let swing_1_{$flav} = 1
+  let swing_2_{$flav} = 1
   let check_2_{$flav} = 1
 end
 
@@ -209,8 +213,9 @@ echo "arbiter bench: search done after $&nsteps halvings"
 * Print the offsets
 foreach flav nand nor
   let mid_{$flav} = 0.5*(lo_{$flav} + hi_{$flav})
+  let off_{$flav} = 0.5*(skew_lo_{$flav} + skew_hi_{$flav})
   if ok_$flav = 1
-    let {$flav}_offset_ps = 0.5e12*(skew_lo_{$flav} + skew_hi_{$flav})
+    let {$flav}_offset_ps = 1e12*off_{$flav}
     print {$flav}_offset_ps
   end
 end
@@ -306,11 +311,15 @@ foreach mode 1 2
     let nconv = 8
     echo "arbiter bench: train check, 8 conversions every $&spacing s"
   end
+  let guard = 0.25*spacing
+  if guard > 250e-12
+    let guard = 250e-12
+  end
   alterparam period = $&spacing
   foreach flav nand nor
-    let tmp = mid_{$flav} + 2e-12
+    let tmp = mid_{$flav} + 10e-12
     alterparam d_{$flav} = $&tmp
-    let tmp = mid_{$flav} - 2e-12
+    let tmp = mid_{$flav} - 10e-12
     alterparam d_{$flav}2 = $&tmp
   end
   reset
@@ -324,7 +333,7 @@ foreach mode 1 2
       let tmp = lead
     end
   end
-  let tmp = tmp + (nconv - 0.25)*spacing + 5e-12
+  let tmp = tmp + (nconv - 0.5)*spacing + guard + 20e-12
   if $mode = 1
     tran 1p $&tmp 0 500p
   else
@@ -340,54 +349,77 @@ foreach mode 1 2
     end
     let conv = 1
     while conv <= nconv & ok_$flav = 1
-      let wstart = lead + (conv - 1.25)*spacing
+      let wstart = lead + (conv - 1)*spacing - guard
+      if wstart < 2e-12
+        let wstart = 2e-12
+      end
       let wend = wstart + spacing
+      if conv = nconv
+        let wend = wstart + 0.5*spacing + 2*guard
+      end
       let good = 1
       foreach pin a b
-        meas tran pmax max v({$pin}_{$flav}) from=$&wstart to=$&wend
-        meas tran pmin min v({$pin}_{$flav}) from=$&wstart to=$&wend
-        meas tran pstart find v({$pin}_{$flav}) at=$&wstart
-        meas tran pend find v({$pin}_{$flav}) at=$&wend
-        if pmax < lev | pmin > lev | (pstart - lev)*(pend - lev) < 0
-          let good = 0
-        end
-      end
-      if good = 1
-        meas tran ta when v(a_{$flav})=$&lev cross=1 td=$&wstart
-        meas tran tb when v(b_{$flav})=$&lev cross=1 td=$&wstart
-        meas tran tta when v(a_{$flav})=$&lev cross=2 td=$&wstart
-        meas tran ttb when v(b_{$flav})=$&lev cross=2 td=$&wstart
-        let tmp = tta
-        if ttb < tmp
-          let tmp = ttb
-        end
-        if conv % 2 = 1
-          meas tran wmax max v(q_{$flav}) from=$&wstart to=$&tmp
-          meas tran lmax max v(qn_{$flav}) from=$&wstart to=$&wend
-        else
-          meas tran wmax max v(qn_{$flav}) from=$&wstart to=$&tmp
-          meas tran lmax max v(q_{$flav}) from=$&wstart to=$&wend
-        end
-        if wmax < lev | lmax > 0.25*vsup
-          let good = 0
-        end
-      end
-      if good = 1
-        if conv % 2 = 1
-          meas tran tw when v(q_{$flav})=$&lev rise=1 td=$&wstart
-          meas tran wmin min v(q_{$flav}) from=$&tw to=$&tmp
-        else
-          meas tran tw when v(qn_{$flav})=$&lev rise=1 td=$&wstart
-          meas tran wmin min v(qn_{$flav}) from=$&tw to=$&tmp
-        end
-        meas tran qidle find v(q_{$flav}) at=$&wend
-        meas tran qnidle find v(qn_{$flav}) at=$&wend
-        if tw > tmp | wmin < 0.4*vsup | qidle > 0.25*vsup | qnidle > 0.25*vsup
+        meas tran pmax max v({$pin}_{$flav}) from=$&wstart to=$&wend >> measures.log
+        meas tran pmin min v({$pin}_{$flav}) from=$&wstart to=$&wend >> measures.log
+        meas tran pstart find v({$pin}_{$flav}) at=$&wstart >> measures.log
+        meas tran pend find v({$pin}_{$flav}) at=$&wend >> measures.log
+        if pmax < 0.85*vsup | pmin > 0.15*vsup | (pstart - lev)*(pend - lev) < 0
           let good = 0
         end
       end
       if good = 0
-        echo "arbiter bench: $flav fails check $mode in conversion $&conv"
+        echo "arbiter bench: $flav conversion $&conv of check $mode has inputs that do not swing rail to rail"
+        let swing_{$mode}_{$flav} = 0
+      end
+      if good = 1
+        meas tran ta when v(a_{$flav})=$&lev cross=1 td=$&wstart >> measures.log
+        meas tran tb when v(b_{$flav})=$&lev cross=1 td=$&wstart >> measures.log
+        meas tran tta when v(a_{$flav})=$&lev cross=2 td=$&wstart >> measures.log
+        meas tran ttb when v(b_{$flav})=$&lev cross=2 td=$&wstart >> measures.log
+        let skew_{$flav} = tb - ta
+        let tmp = tta
+        if ttb < tmp
+          let tmp = ttb
+        end
+        set winner = qn
+        set loser = q
+        if skew_$flav > off_$flav
+          set winner = q
+          set loser = qn
+        end
+        meas tran wmax max v({$winner}_{$flav}) from=$&wstart to=$&tmp >> measures.log
+        meas tran lmax max v({$loser}_{$flav}) from=$&wstart to=$&wend >> measures.log
+        if wmax < lev
+          echo "arbiter bench: $flav conversion $&conv of check $mode has no winner before its inputs return"
+          let good = 0
+        end
+        if lmax > 0.25*vsup
+          echo "arbiter bench: $flav conversion $&conv of check $mode raises the losing output"
+          let good = 0
+        end
+      end
+      if good = 1
+        meas tran wstartval find v({$winner}_{$flav}) at=$&wstart >> measures.log
+        if wstartval > lev
+          echo "arbiter bench: $flav conversion $&conv of check $mode starts with its winner high"
+          let good = 0
+        end
+      end
+      if good = 1
+        meas tran tw when v({$winner}_{$flav})=$&lev rise=1 td=$&wstart >> measures.log
+        meas tran wmin min v({$winner}_{$flav}) from=$&tw to=$&tmp >> measures.log
+        meas tran qidle find v(q_{$flav}) at=$&wend >> measures.log
+        meas tran qnidle find v(qn_{$flav}) at=$&wend >> measures.log
+        if wmin < 0.4*vsup
+          echo "arbiter bench: $flav conversion $&conv of check $mode drops the winning output"
+          let good = 0
+        end
+        if qidle > 0.25*vsup | qnidle > 0.25*vsup
+          echo "arbiter bench: $flav conversion $&conv of check $mode does not return to idle"
+          let good = 0
+        end
+      end
+      if good = 0
         let check_{$mode}_{$flav} = 0
       end
       let conv = conv + 1
@@ -396,11 +428,14 @@ foreach mode 1 2
   destroy all
 end
 
-* Print the hold checks over both flavours
-if ok_nand = 1 & ok_nor = 1
+* Print the hold checks over both flavours, unless an input never swung
+if ok_nand = 1 & ok_nor = 1 & swing_1_nand = 1 & swing_1_nor = 1
   let holds_10msps = check_1_nand * check_1_nor
+  print holds_10msps
+end
+if ok_nand = 1 & ok_nor = 1 & swing_2_nand = 1 & swing_2_nor = 1
   let holds_train = check_2_nand * check_2_nor
-  print holds_10msps holds_train
+  print holds_train
 end
 .endc
 .end

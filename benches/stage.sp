@@ -13,7 +13,8 @@ Vtrim4 trim4 0 0
 
 .if (line == 1)
 
-* Short loaded line, both lines from one edge
+* Short loaded line, both lines from one edge. X0 and X1 shape the edge,
+* X2 drives the falling node s3 and X3 the rising node s4, X4 and X5 load them.
 Vin s0 0 pwl(0 0 50p 0 {50p+edge} {vdd})
 X0 s0 s0 s1 t1 trim0 trim1 trim2 trim3 trim4 taps0 tapt0 vdd vss stage_rise
 X1 s1 t1 s2 t2 trim0 trim1 trim2 trim3 trim4 taps1 tapt1 vdd vss stage_fall
@@ -124,14 +125,15 @@ op
 let supply = v(vdd)
 destroy all
 let half = supply/2
-set vs = "$&supply"
 set vh = "$&half"
+set vs = "$&supply"
 
-* Sweep the trim word from code 31 down, the slowest first
+* Sweep the trim word from code 31 down, so the slowest run sets the window
 let codes = 32
 let fall = vector(codes)
 let rise = vector(codes)
 let delay = vector(codes)
+let taps_rise = 1
 let stop = 1.5e-9
 let code = codes - 1
 while code ge 0
@@ -156,7 +158,18 @@ while code ge 0
   let fall[code] = 1e12*((ts3 - ts2) - (tt3 - tt2))
   let rise[code] = 1e12*((ts4 - ts3) - (tt4 - tt3))
   let delay[code] = 1e12*(ts4 - ts2)/2
+
+  * Check on the slowest run that every tap starts low and ends high
   if code eq codes - 1
+    let last = length(time) - 1
+    foreach tap taps0 taps1 taps2 taps3 taps4 taps5 tapt0 tapt1 tapt2 tapt3 tapt4 tapt5
+      let first_level = v($tap)[0]
+      let last_level = v($tap)[last]
+      if (first_level gt 0.1*supply) or (last_level lt 0.9*supply)
+        let taps_rise = 0
+        echo "tap $tap does not rise"
+      end
+    end
     let stop = ts4 + 100e-12
   end
   destroy all
@@ -172,8 +185,9 @@ while code lt codes
   print step_rise_ps
   let code = code + 1
 end
+print taps_rise
 
-* Find the calibrated code and the largest upward code step
+* Find the calibrated code and the largest rise from one code to the next
 let mean = (fall + rise)/2
 let cal = -1
 let up_max = 0
@@ -206,7 +220,7 @@ else
   echo "no trim code gives a mean step of 10.8 ps or less"
 end
 
-* Charge the load replica and the reference capacitor
+* Charge the load replica and the reference capacitor from the same ramp
 alterparam line = 0
 alterparam load = 1
 reset
@@ -230,11 +244,11 @@ else
 end
 
 * Bisect the shortest pulse that crosses 31 stages at the calibrated code
-if cal ge 0 and $pulse_steps gt 0
+if (cal ge 0) and ($pulse_steps gt 0)
   let stage = 1e-12*stage_delay_ps
   let edge = 30e-12
   let narrow = 2*stage
-  let wide = 10*stage
+  let wide = 8*stage
   set edge = "$&edge"
   alterparam load = 0
   alterparam pulse = 1
@@ -262,14 +276,16 @@ if cal ge 0 and $pulse_steps gt 0
       let width = narrow
     end
     let flat = width - edge
-    let stop = 200e-12 + width + 45*stage
+    let stop = 150e-12 + width + 36*stage
+    let settled = stop - 20e-12
     set flat = "$&flat"
     set stop = "$&stop"
+    set settled = "$&settled"
     alter vpulse pulse = [ 0 $vs 100p $edge $edge $flat 100n ]
     tran 5p $stop
-    meas tran low min v(p31) from=0 to=$stop > meas.log
-    meas tran last find v(p31) at=$stop > meas.log
-    let ok = (low lt 0.1*supply) and (last gt 0.9*supply)
+    meas tran low min v(p31) from=0 to=$settled > meas.log
+    meas tran high find v(p31) at=$settled > meas.log
+    let ok = (low lt 0.1*supply) and (high gt 0.9*supply)
     destroy all
     let width_ps = 1e12*width
     set width = "$&width_ps"
@@ -296,13 +312,12 @@ if cal ge 0 and $pulse_steps gt 0
     end
     let trial = trial + 1
   end
-  if wide_ok eq 1 and narrow_ok eq 0
+  if (wide_ok eq 1) and (narrow_ok eq 0)
     let min_pulse_ps = 1e12*wide
     print min_pulse_ps
   else
     echo "pulse search failed, its bracket does not hold the threshold"
   end
 end
-rusage time
 .endc
 .end

@@ -11,7 +11,8 @@ Vtrim2 trim2 0 {vdd*(floor(code/4) % 2)}
 Vtrim3 trim3 0 {vdd*(floor(code/8) % 2)}
 Vtrim4 trim4 0 {vdd*(floor(code/16) % 2)}
 
-* Short loaded line, both lines from one edge
+* Short loaded line, both lines from one edge. X0 and X1 shape the edge,
+* X2 drives the falling node s3 and X3 the rising node s4, X4 and X5 load them.
 Vin s0 0 pwl(0 0 50p 0 {50p+edge} {vdd})
 X0 s0 s0 s1 t1 trim0 trim1 trim2 trim3 trim4 taps0 tapt0 vdd vss stage_rise
 X1 s1 t1 s2 t2 trim0 trim1 trim2 trim3 trim4 taps1 tapt1 vdd vss stage_fall
@@ -28,6 +29,8 @@ XA6 s6 t6 q6 qn6 vdd vss arb_nand
 
 .control
 set num_threads=1
+
+* Measure both steps at half supply
 tran 1p 0.8n
 let half = v(vdd)[0]/2
 set vh = "$&half"

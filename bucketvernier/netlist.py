@@ -101,9 +101,11 @@ def arbiter_nor(sizes):
     writer = Writer()
 
     # Cross-coupled NOR latch, idle with both inputs high
+    # The feedback PMOS sits on the supply side, so that the series node is held at VDD
+    # while idle instead of floating, and the request PMOS switches next to the output.
     for side, request, other, out in (("1", "A", "O2", "O1"), ("2", "B", "O1", "O2")):
-        writer.device(f"LP{side}A", f"X{side}", request, "VDD", "VDD", PMOS, gate["pmos"])
-        writer.device(f"LP{side}B", out, other, f"X{side}", "VDD", PMOS, gate["pmos"])
+        writer.device(f"LP{side}B", f"X{side}", other, "VDD", "VDD", PMOS, gate["pmos"])
+        writer.device(f"LP{side}A", out, request, f"X{side}", "VDD", PMOS, gate["pmos"])
         writer.device(f"LN{side}A", out, request, "VSS", "VSS", NMOS, gate["nmos"])
         writer.device(f"LN{side}B", out, other, "VSS", "VSS", NMOS, gate["nmos"])
 

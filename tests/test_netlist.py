@@ -44,17 +44,27 @@ def test_every_cell_is_written(tmp_path):
         assert " m=" not in text
 
 
+def gate_width(found, node, prefix):
+    """Total NMOS width on a node of the instances whose name starts with prefix."""
+    return sum(width(v) for name, d, g, s, b, model, v in found
+               if g == node and model.endswith("nmos") and re.fullmatch(rf"{prefix}(_\d+)?", name))
+
+
 def test_stage_loads_each_node_with_the_other_line(sizes):
+    start = sizes["start"]["nmos"]
+    stop = sizes["stop"]["nmos"]
     for edge in ("fall", "rise"):
         found = devices(netlist.subckt(f"stage_{edge}", sizes))
-        on_start = {name: width(v) for name, d, g, s, b, model, v in found if g == "SIN" and model.endswith("nmos")}
-        on_stop = {name: width(v) for name, d, g, s, b, model, v in found if g == "TIN" and model.endswith("nmos")}
-        print(edge, "START node gates", on_start, "STOP node gates", on_stop)
-        assert on_start["XMSTARTN"] == pytest.approx(sizes["start"]["nmos"].w)
-        assert on_start["XMDUMSN"] == pytest.approx(sizes["stop"]["nmos"].w)
-        assert on_stop["XMSTOPN"] == pytest.approx(sizes["stop"]["nmos"].w)
-        assert on_stop["XMDUMTN"] == pytest.approx(sizes["start"]["nmos"].w)
-        assert sorted(on_start.values()) == sorted(on_stop.values())
+        loads = {name: gate_width(found, node, name) for node, name in
+                 (("SIN", "XMSTARTN"), ("SIN", "XMDUMSN"), ("TIN", "XMSTOPN"), ("TIN", "XMDUMTN"))}
+        print(edge, "NMOS gate width on each node", loads)
+        assert loads["XMSTARTN"] == pytest.approx(start.w * start.count)
+        assert loads["XMDUMSN"] == pytest.approx(stop.w * stop.count)
+        assert loads["XMSTOPN"] == pytest.approx(stop.w * stop.count)
+        assert loads["XMDUMTN"] == pytest.approx(start.w * start.count)
+        on_start = sorted(width(v) for name, d, g, s, b, model, v in found if g == "SIN" and model.endswith("nmos"))
+        on_stop = sorted(width(v) for name, d, g, s, b, model, v in found if g == "TIN" and model.endswith("nmos"))
+        assert on_start == on_stop
 
 
 def test_trim_bank_is_binary_weighted(sizes):
