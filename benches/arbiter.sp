@@ -1,13 +1,13 @@
 * Arbiter bench on START and STOP lines
 
-* Stimulus timing
+* Set the stimulus timing
 .param tfirst = 20p
 .param tedge = 30p
 .param period = 100n
 .param width = {period/2}
 .param d_nand = 0 d_nand2 = 0 d_nor = 0 d_nor2 = 0
 
-* Six stages of both lines, an arbiter on every node, trim at mid code 16
+* Build six stages of both lines, with an arbiter on every node and trim code 16
 .subckt line_pair SIN TIN S3 T3 S4 T4 Q3 QN3 Q4 QN4 TRIMMID VDD VSS
 X1 SIN TIN S1 T1 VSS VSS VSS VSS TRIMMID TAPS1 TAPT1 VDD VSS stage_rise
 X2 S1 T1 S2 T2 VSS VSS VSS VSS TRIMMID TAPS2 TAPT2 VDD VSS stage_fall
@@ -32,23 +32,23 @@ CQ5 Q5 VSS 2f
 CQN5 QN5 VSS 2f
 .ends
 
-* Supplies
+* Feed the supplies
 Vdd vdd 0 {vdd}
 Vtrim trim_mid 0 {vdd}
 
-* NAND pair, read at rising node 4
+* Drive the NAND pair, read at rising node 4
 Vstart_nand start_nand 0 PULSE(0 {vdd} {tfirst+max(0,-d_nand)} {tedge} {tedge} {width} {period})
 Vstop_nand stop_nand stop2_nand PULSE(0 {vdd} {tfirst+max(0,d_nand)} {tedge} {tedge} {width} {2*period})
 Vstop2_nand stop2_nand 0 PULSE(0 {vdd} {tfirst+max(0,-d_nand)+period+d_nand2} {tedge} {tedge} {width} {2*period})
 Xnand start_nand stop_nand s3_nand t3_nand a_nand b_nand q3_nand qn3_nand q_nand qn_nand trim_mid vdd 0 line_pair
 
-* NOR pair, read at falling node 3
+* Drive the NOR pair, read at falling node 3
 Vstart_nor start_nor 0 PULSE(0 {vdd} {tfirst+max(0,-d_nor)} {tedge} {tedge} {width} {period})
 Vstop_nor stop_nor stop2_nor PULSE(0 {vdd} {tfirst+max(0,d_nor)} {tedge} {tedge} {width} {2*period})
 Vstop2_nor stop2_nor 0 PULSE(0 {vdd} {tfirst+max(0,-d_nor)+period+d_nor2} {tedge} {tedge} {width} {2*period})
 Xnor start_nor stop_nor a_nor b_nor s4_nor t4_nor q_nor qn_nor q4_nor qn4_nor trim_mid vdd 0 line_pair
 
-* Idle line levels, so that the operating point needs no gmin stepping
+* Seed the idle line levels, so that each operating point converges without gmin stepping
 .nodeset v(xnand.s1)={vdd} v(xnand.t1)={vdd} v(xnand.s2)=0 v(xnand.t2)=0 v(s3_nand)={vdd} v(t3_nand)={vdd}
 .nodeset v(a_nand)=0 v(b_nand)=0 v(xnand.s5)={vdd} v(xnand.t5)={vdd} v(xnand.s6)=0 v(xnand.t6)=0
 .nodeset v(xnor.s1)={vdd} v(xnor.t1)={vdd} v(xnor.s2)=0 v(xnor.t2)=0 v(a_nor)={vdd} v(b_nor)={vdd}
@@ -61,7 +61,7 @@ set num_threads=1
 let tfirst = 20e-12
 let span = 25e-12
 let nsteps = 11
-let settle = 0.4e-9
+let settle = 1.0e-9
 let step = 0
 let tstop = 0
 let tend = 0
@@ -107,16 +107,16 @@ tran 1p 2n 0 10p
 let vsup = v(vdd)[0]
 let lev = 0.5*vsup
 foreach flav nand nor
-  meas tran amax max v(a_{$flav})
-  meas tran amin min v(a_{$flav})
-  meas tran bmax max v(b_{$flav})
-  meas tran bmin min v(b_{$flav})
+  meas tran amax max v(a_{$flav}) >> measures.log
+  meas tran amin min v(a_{$flav}) >> measures.log
+  meas tran bmax max v(b_{$flav}) >> measures.log
+  meas tran bmin min v(b_{$flav}) >> measures.log
   if amax < lev | amin > lev | bmax < lev | bmin > lev
     echo "arbiter bench: $flav line edges do not reach the arbiter in 2 ns"
     let ok_$flav = 0
   else
-    meas tran ta when v(a_{$flav})=$&lev cross=1
-    meas tran tb when v(b_{$flav})=$&lev cross=1
+    meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
+    meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
     let ta0_{$flav} = ta
     let tb0_{$flav} = tb
     let tmp = tb - ta
@@ -165,23 +165,23 @@ while step < nsteps
   end
   reset
   let tend = tstop - 2e-12
-  tran 1p $&tstop 0 2p
+  tran 1p $&tstop 0 5p
   foreach flav nand nor
     if ok_$flav = 1
-      meas tran amax max v(a_{$flav})
-      meas tran amin min v(a_{$flav})
-      meas tran bmax max v(b_{$flav})
-      meas tran bmin min v(b_{$flav})
+      meas tran amax max v(a_{$flav}) >> measures.log
+      meas tran amin min v(a_{$flav}) >> measures.log
+      meas tran bmax max v(b_{$flav}) >> measures.log
+      meas tran bmin min v(b_{$flav}) >> measures.log
       if amax < lev | amin > lev | bmax < lev | bmin > lev
         echo "arbiter bench: $flav line edges lost during the search"
         let ok_$flav = 0
       end
     end
     if ok_$flav = 1
-      meas tran ta when v(a_{$flav})=$&lev cross=1
-      meas tran tb when v(b_{$flav})=$&lev cross=1
-      meas tran qend find v(q_{$flav}) at=$&tend
-      meas tran qnend find v(qn_{$flav}) at=$&tend
+      meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
+      meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
+      meas tran qend find v(q_{$flav}) at=$&tend >> measures.log
+      meas tran qnend find v(qn_{$flav}) at=$&tend >> measures.log
       let skew_{$flav} = tb - ta
       let win_{$flav} = qend - qnend
       if step < 0 & abs(win_$flav) < lev
@@ -237,18 +237,18 @@ foreach shift_ps 2 -2 10 -10
   tran 1p $&tmp 0 2p
   foreach flav nand nor
     if ok_$flav = 1
-      meas tran ta when v(a_{$flav})=$&lev cross=1
-      meas tran tb when v(b_{$flav})=$&lev cross=1
+      meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
+      meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
       let later_{$flav} = ta
       if tb > ta
         let later_{$flav} = tb
       end
       if shift > 0
-        meas tran wmax max v(q_{$flav})
-        meas tran lmax max v(qn_{$flav})
+        meas tran wmax max v(q_{$flav}) >> measures.log
+        meas tran lmax max v(qn_{$flav}) >> measures.log
       else
-        meas tran wmax max v(qn_{$flav})
-        meas tran lmax max v(q_{$flav})
+        meas tran wmax max v(qn_{$flav}) >> measures.log
+        meas tran lmax max v(q_{$flav}) >> measures.log
       end
       if wmax < lev | lmax > lev
         echo "arbiter bench: $flav picks the wrong winner at $shift_ps ps"
@@ -257,9 +257,9 @@ foreach shift_ps 2 -2 10 -10
     end
     if ok_$flav = 1
       if shift > 0
-        meas tran tw when v(q_{$flav})=$&lev rise=1
+        meas tran tw when v(q_{$flav})=$&lev rise=1 >> measures.log
       else
-        meas tran tw when v(qn_{$flav})=$&lev rise=1
+        meas tran tw when v(qn_{$flav})=$&lev rise=1 >> measures.log
       end
       let tmp = tw - later_$flav
       if abs(shift) < 5e-12 & tmp > res2_$flav
@@ -270,11 +270,11 @@ foreach shift_ps 2 -2 10 -10
       end
       if shift > 1e-12 & shift < 3e-12
         let tmp = 0.2*vsup
-        meas tran a20 when v(a_{$flav})=$&tmp cross=1
-        meas tran b20 when v(b_{$flav})=$&tmp cross=1
+        meas tran a20 when v(a_{$flav})=$&tmp cross=1 >> measures.log
+        meas tran b20 when v(b_{$flav})=$&tmp cross=1 >> measures.log
         let tmp = 0.8*vsup
-        meas tran a80 when v(a_{$flav})=$&tmp cross=1
-        meas tran b80 when v(b_{$flav})=$&tmp cross=1
+        meas tran a80 when v(a_{$flav})=$&tmp cross=1 >> measures.log
+        meas tran b80 when v(b_{$flav})=$&tmp cross=1 >> measures.log
         let slope_start_{$flav} = abs(a80 - a20)
         let slope_stop_{$flav} = abs(b80 - b20)
       end
@@ -301,12 +301,13 @@ foreach mode 1 2
     let nconv = 2
     echo "arbiter bench: hold check, 2 conversions at 10 MS/s"
   else
-    let spacing = 300e-12
+    * High and low phases each as long as the shortest pulse that crosses the line, with margin
+    let spacing = 400e-12
     if vsup < 1.14
-      let spacing = 450e-12
+      let spacing = 600e-12
     end
     if vsup > 1.26
-      let spacing = 250e-12
+      let spacing = 300e-12
     end
     let nconv = 8
     echo "arbiter bench: train check, 8 conversions every $&spacing s"

@@ -1,12 +1,12 @@
 * Arbiter offsets for Monte Carlo
 
-* Stimulus timing
+* Set the stimulus timing
 .param tfirst = 20p
 .param tedge = 30p
 .param d_nand = 0 d_nor = 0
 
-* Five stages of both lines, arbiters on the nodes next to the one read
-.subckt line_pair SIN TIN S2 T2 S3 T3 S4 T4 QN2 Q2 Q3 QN3 Q4 QN4 TRIMMID VDD VSS
+* Build five stages of both lines, with arbiters beside the node read and trim code 16
+.subckt line_pair SIN TIN S2 T2 S3 T3 S4 T4 Q2 QN2 Q3 QN3 Q4 QN4 TRIMMID VDD VSS
 X1 SIN TIN S1 T1 VSS VSS VSS VSS TRIMMID TAPS1 TAPT1 VDD VSS stage_rise
 X2 S1 T1 S2 T2 VSS VSS VSS VSS TRIMMID TAPS2 TAPT2 VDD VSS stage_fall
 X3 S2 T2 S3 T3 VSS VSS VSS VSS TRIMMID TAPS3 TAPT3 VDD VSS stage_rise
@@ -23,21 +23,21 @@ CQ4 Q4 VSS 2f
 CQN4 QN4 VSS 2f
 .ends
 
-* Supplies
+* Feed the supplies
 Vdd vdd 0 {vdd}
 Vtrim trim_mid 0 {vdd}
 
-* NAND pair, read at rising node 4
+* Drive the NAND pair, read at rising node 4
 Vstart_nand start_nand 0 PULSE(0 {vdd} {tfirst+max(0,-d_nand)} {tedge} {tedge} 10n 20n)
 Vstop_nand stop_nand 0 PULSE(0 {vdd} {tfirst+max(0,d_nand)} {tedge} {tedge} 10n 20n)
 Xnand start_nand stop_nand s2_nand t2_nand s3_nand t3_nand a_nand b_nand q2_nand qn2_nand q3_nand qn3_nand q_nand qn_nand trim_mid vdd 0 line_pair
 
-* NOR pair, read at falling node 3
+* Drive the NOR pair, read at falling node 3
 Vstart_nor start_nor 0 PULSE(0 {vdd} {tfirst+max(0,-d_nor)} {tedge} {tedge} 10n 20n)
 Vstop_nor stop_nor 0 PULSE(0 {vdd} {tfirst+max(0,d_nor)} {tedge} {tedge} 10n 20n)
 Xnor start_nor stop_nor s2_nor t2_nor a_nor b_nor s4_nor t4_nor q2_nor qn2_nor q_nor qn_nor q4_nor qn4_nor trim_mid vdd 0 line_pair
 
-* Idle line levels, so that the operating point needs no gmin stepping
+* Seed the idle line levels, so that each operating point converges without gmin stepping
 .nodeset v(xnand.s1)={vdd} v(xnand.t1)={vdd} v(s2_nand)=0 v(t2_nand)=0 v(s3_nand)={vdd} v(t3_nand)={vdd}
 .nodeset v(a_nand)=0 v(b_nand)=0 v(xnand.s5)={vdd} v(xnand.t5)={vdd}
 .nodeset v(xnor.s1)={vdd} v(xnor.t1)={vdd} v(s2_nor)=0 v(t2_nor)=0 v(a_nor)={vdd} v(b_nor)={vdd}

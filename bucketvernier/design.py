@@ -14,8 +14,8 @@ SECTIONS = {
     "stop": ("nmos", "pmos"),
     "tap": ("nmos", "pmos"),
     "trim": ("cap_fall", "cap_rise", "switch"),
-    "nand": ("nmos", "pmos", "filter_nmos", "filter_pmos"),
-    "nor": ("nmos", "pmos", "filter_nmos", "filter_pmos", "out_nmos", "out_pmos"),
+    "nand": ("nmos", "pmos", "feedback_nmos", "feedback_pmos", "filter_nmos", "filter_pmos"),
+    "nor": ("nmos", "pmos", "feedback_nmos", "feedback_pmos", "filter_nmos", "filter_pmos", "out_nmos", "out_pmos"),
 }
 FIELDS = ("w", "l", "ng", "count")
 

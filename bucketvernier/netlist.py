@@ -85,9 +85,9 @@ def arbiter_nand(sizes):
     # Cross-coupled NAND latch, idle with both inputs low
     for side, request, other, out in (("1", "A", "O2", "O1"), ("2", "B", "O1", "O2")):
         writer.device(f"LP{side}A", out, request, "VDD", "VDD", PMOS, gate["pmos"])
-        writer.device(f"LP{side}B", out, other, "VDD", "VDD", PMOS, gate["pmos"])
+        writer.device(f"LP{side}B", out, other, "VDD", "VDD", PMOS, gate["feedback_pmos"])
         writer.device(f"LN{side}A", out, request, f"X{side}", "VSS", NMOS, gate["nmos"])
-        writer.device(f"LN{side}B", f"X{side}", other, "VSS", "VSS", NMOS, gate["nmos"])
+        writer.device(f"LN{side}B", f"X{side}", other, "VSS", "VSS", NMOS, gate["feedback_nmos"])
 
     # Filter: a grant rises only once its latch node is below the other by a threshold
     for side, own, other, grant in (("1", "O1", "O2", "Q"), ("2", "O2", "O1", "QN")):
@@ -104,10 +104,10 @@ def arbiter_nor(sizes):
     # The feedback PMOS sits on the supply side, so that the series node is held at VDD
     # while idle instead of floating, and the request PMOS switches next to the output.
     for side, request, other, out in (("1", "A", "O2", "O1"), ("2", "B", "O1", "O2")):
-        writer.device(f"LP{side}B", f"X{side}", other, "VDD", "VDD", PMOS, gate["pmos"])
+        writer.device(f"LP{side}B", f"X{side}", other, "VDD", "VDD", PMOS, gate["feedback_pmos"])
         writer.device(f"LP{side}A", out, request, f"X{side}", "VDD", PMOS, gate["pmos"])
         writer.device(f"LN{side}A", out, request, "VSS", "VSS", NMOS, gate["nmos"])
-        writer.device(f"LN{side}B", out, other, "VSS", "VSS", NMOS, gate["nmos"])
+        writer.device(f"LN{side}B", out, other, "VSS", "VSS", NMOS, gate["feedback_nmos"])
 
     # Filter: a low grant needs its latch node above the other by a threshold
     for side, own, other, grant in (("1", "O1", "O2", "G1"), ("2", "O2", "O1", "G2")):

@@ -151,7 +151,7 @@ class Plan:
 def nand_half(gate, request, own, other, cross, grant):
     return [
         Column(request, Part(gate["nmos"], cross, own), Part(gate["pmos"], "VDD", own)),
-        Column(other, Part(gate["nmos"], "VSS", cross), Part(gate["pmos"], "VDD", own)),
+        Column(other, Part(gate["feedback_nmos"], "VSS", cross), Part(gate["feedback_pmos"], "VDD", own)),
         Column(own, Part(gate["filter_nmos"], "VSS", grant), Part(gate["filter_pmos"], other, grant)),
     ]
 
@@ -159,8 +159,8 @@ def nand_half(gate, request, own, other, cross, grant):
 def nor_half(gate, request, own, other, cross, grant, out):
     return [
         Column(grant, Part(gate["out_nmos"], "VSS", out), Part(gate["out_pmos"], "VDD", out)),
-        Column(request, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], "VDD", cross)),
-        Column(other, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], cross, own)),
+        Column(request, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], cross, own)),
+        Column(other, Part(gate["feedback_nmos"], "VSS", own), Part(gate["feedback_pmos"], "VDD", cross)),
         Column(own, Part(gate["filter_nmos"], other, grant), Part(gate["filter_pmos"], "VDD", grant)),
     ]
 
