@@ -4,7 +4,8 @@
 .param tfirst = 20p
 .param tedge = 30p
 .param period = 100n
-.param width = {period/2}
+* Flat top shortened by one edge, so that high and low phases are each half the period at mid-swing
+.param width = {period/2-tedge}
 .param d_nand = 0 d_nand2 = 0 d_nor = 0 d_nor2 = 0
 
 * Build six stages of both lines, with an arbiter on every node and trim code 16
@@ -334,7 +335,7 @@ foreach mode 1 2
       let tmp = lead
     end
   end
-  let tmp = tmp + (nconv - 0.5)*spacing + guard + 20e-12
+  let tmp = tmp + nconv*spacing - guard + 20e-12
   if $mode = 1
     tran 1p $&tmp 0 500p
   else
@@ -354,10 +355,8 @@ foreach mode 1 2
       if wstart < 2e-12
         let wstart = 2e-12
       end
+      * Every conversion, the last one too, has until the guard before the next one to reset
       let wend = wstart + spacing
-      if conv = nconv
-        let wend = wstart + 0.5*spacing + 2*guard
-      end
       let good = 1
       foreach pin a b
         meas tran pmax max v({$pin}_{$flav}) from=$&wstart to=$&wend >> measures.log

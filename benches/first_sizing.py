@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# First sizing of the vernier stage
+# Vernier stage sizing on extracted cells
 import argparse
 import concurrent.futures
 import os
@@ -14,16 +14,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bucketvernier import design, netlist  # noqa: E402
+from bucketvernier import design  # noqa: E402
 
 KIT = "ihp-sg13g2"
+CONFIG = "signoff/coarse_tdc.toml"
+CELLS = ("stage_fall", "stage_rise", "arb_nand", "arb_nor")
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125), "ff": ("mos_ff", 1.32, -40)}
 BAND = (10.25, 10.8)
-TARGET_PS = 10.6
-PLACE_CODE = 15
-START_LENGTHS = (0.13, 0.14, 0.15, 0.16)
 WORKERS = 3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Knobs of the code-0 step: the devices of one inverter and of its dummy on the other line
+LINES = {"START": (("sin", "sout"), ("tin", "dumt")), "STOP": (("tin", "tout"), ("sin", "dums"))}
+KNOBS = (
+    ("START NMOS width +5%", "START", "nmos", "w", lambda v: v * 1.05),
+    ("START PMOS width +5%", "START", "pmos", "w", lambda v: v * 1.05),
+    ("START PMOS length +10 nm", "START", "pmos", "l", lambda v: v + 0.01),
+    ("STOP NMOS width +5%", "STOP", "nmos", "w", lambda v: v * 1.05),
+    ("STOP PMOS width +5%", "STOP", "pmos", "w", lambda v: v * 1.05),
+)
 
 
 class SimulationError(RuntimeError):
@@ -34,34 +43,34 @@ def kit_dir():
     return design.pdk_root() / KIT / "libs.tech" / "ngspice"
 
 
-def changed(sizes, changes):
-    """Return sizes with {(section, device): {field: value}} applied and checked again."""
-    lines = [f'kit = "{sizes["kit"]}"']
-    for section, names in design.SECTIONS.items():
-        for name in names:
-            device = sizes[section][name]
-            fields = dict(w=device.w, l=device.l, ng=device.ng, count=device.count)
-            fields.update(changes.get((section, name), {}))
-            lines += ["", f"[{section}.{name}]"]
-            lines += [f"w = {round(fields['w'], 2):g}", f"l = {round(fields['l'], 2):g}"]
-            lines += [f"ng = {fields['ng']}", f"count = {fields['count']}"]
-    return design.parse("\n".join(lines) + "\n", "candidate sizes")
+def extract(out):
+    """Build the layouts and take the extracted netlists that signoff simulates."""
+    print("Step 1: make all and extraction of the stage and arbiter cells", flush=True)
+    for command in (["make", "all"], ["signoff", "extract", CONFIG, *CELLS, "--out", str(out / "signoff"),
+                                      "--to", str(out / "extracted")]):
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SimulationError(f"{' '.join(command[:2])} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    paths = [out / "extracted" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"extraction wrote no netlist for {', '.join(missing)}")
+    return "\n".join(path.read_text() for path in paths)
 
 
-def simulate(deck, sizes, corner, folder, seed=1, mismatch=False, params=None):
+def simulate(deck, cells, corner, folder, seed=1, mismatch=False, params=None):
     """Run one deck behind a header like signoff's and return {name: [values]}."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    cells = "\n".join(netlist.subckt(cell, sizes) for cell in netlist.CELLS)
     (folder / "cells.spice").write_text(cells)
     shutil.copy(kit_dir() / ".spiceinit", folder / ".spiceinit")
 
     # Write a header like signoff's, then the deck without its title
     library, vdd, temp = CORNERS[corner]
     header = [
-        f"* first sizing at {corner}",
+        f"* sizing run at {corner}",
         f".lib {kit_dir() / 'models' / 'cornerMOSlv.lib'} {library}{'_mismatch' if mismatch else ''}",
         f".option seed={seed}",
         f".temp {temp}",
@@ -92,104 +101,86 @@ def simulate(deck, sizes, corner, folder, seed=1, mismatch=False, params=None):
     return figures
 
 
-def probe_deck():
-    """The Monte Carlo deck, also printing the START stage delay."""
-    deck = (ROOT / "benches" / "stage_mc.sp").read_text()
-    extra = "let stage_delay_ps = 1e12*(ts4 - ts2)/2\nprint stage_delay_ps\n.endc"
-    return deck.replace(".endc", extra, 1)
-
-
-def stage_deck():
-    """The stage bench without its pulse search, which the sizing does not need."""
+def stage_deck(codes=None):
+    """The stage bench without its pulse search, or a probe of a few codes with the START and STOP delays."""
     deck = (ROOT / "benches" / "stage.sp").read_text()
     if "set pulse_steps = 6" not in deck:
         raise SimulationError("benches/stage.sp no longer sets pulse_steps as expected")
-    return deck.replace("set pulse_steps = 6", "set pulse_steps = 0")
+    deck = deck.replace("set pulse_steps = 6", "set pulse_steps = 0")
+    if codes is None:
+        return deck
+    loop = "let code = codes - 1\nwhile code ge 0\n"
+    if loop not in deck:
+        raise SimulationError("benches/stage.sp no longer sweeps the codes as expected")
+    return deck.replace(loop, f"foreach probe {' '.join(str(c) for c in codes)}\nlet code = $probe\n")
 
 
-def snap(width, ng):
-    grid = 0.01 * ng
-    return round(round(width / grid) * grid, 2)
+def edit(cells, line, kind, field, change):
+    """Change one field of every device of an inverter and of its dummy in the extracted netlists."""
+    pairs = LINES[line]
+    model = f"sg13_lv_{kind}"
+    edited, count = [], 0
+    for text in cells.splitlines(keepends=True):
+        words = text.split()
+        if words and words[0].startswith("X") and model in words:
+            nets = [word.lower() for word in words[1:4]]
+            if any(nets[1] == gate and output in (nets[0], nets[2]) for gate, output in pairs):
+                match = re.search(rf"\b{field}=([0-9.]+)u", text)
+                text = text.replace(match.group(0), f"{field}={change(float(match.group(1))):.4f}u")
+                count += 1
+        edited.append(text)
+    if count == 0:
+        raise SimulationError(f"no {line} {kind} device found in the extracted netlists")
+    return "".join(edited)
 
 
-def place_stop(sizes, out, tag):
-    """Set the STOP widths so that both steps at the placement code read the target at tt."""
-    deck = probe_deck()
-    ngs = [sizes["stop"]["nmos"].ng, sizes["stop"]["pmos"].ng]
-    start = [sizes["stop"]["nmos"].w, sizes["stop"]["pmos"].w]
-    probes = []
-
-    def measure(width, trial):
-        candidate = changed(sizes, {("stop", "nmos"): {"w": width[0]}, ("stop", "pmos"): {"w": width[1]}})
-        figures = simulate(deck, candidate, "tt", out / f"{tag}_place{trial}", params={"code": PLACE_CODE})
-        steps = [figures["step_fall_ps"][0], figures["step_rise_ps"][0]]
-        probes.append((width, steps, figures["stage_delay_ps"][0], candidate))
-        print(f"  {tag}: STOP {width[0]:.2f}/{width[1]:.2f} um, steps {steps[0]:.2f}/{steps[1]:.2f} ps", flush=True)
-        return steps
-
-    # Measure the slopes of both steps against both widths from a 4% move of each
-    base = measure(start, 0)
-    moved = [list(start), list(start)]
-    slopes = [[0.0, 0.0], [0.0, 0.0]]
-    for device in range(2):
-        moved[device][device] = snap(start[device] * 1.04, ngs[device])
-        steps = measure(moved[device], device + 1)
-        for edge in range(2):
-            slopes[edge][device] = (steps[edge] - base[edge]) / (moved[device][device] - start[device])
-    determinant = slopes[0][0] * slopes[1][1] - slopes[0][1] * slopes[1][0]
-    if slopes[0][0] <= 0 or slopes[1][1] <= 0 or determinant <= 0:
-        raise SimulationError(f"{tag}: the steps do not grow with the STOP widths")
-
-    # Move both widths by Newton steps on the width grid
-    width, steps = start, base
-    for trial in range(3, 6):
-        error = [TARGET_PS - steps[0], TARGET_PS - steps[1]]
-        move = [
-            (slopes[1][1] * error[0] - slopes[0][1] * error[1]) / determinant,
-            (slopes[0][0] * error[1] - slopes[1][0] * error[0]) / determinant,
-        ]
-        following = [snap(width[device] + move[device], ngs[device]) for device in range(2)]
-        if following == width:
-            break
-        width = following
-        steps = measure(width, trial)
-
-    # Keep the probe nearest the target on both edges
-    return min(probes, key=lambda probe: max(abs(step - TARGET_PS) for step in probe[1]))
+def without_trim(cells):
+    """Move every trim capacitor's gate off the START node, which leaves its wiring in place."""
+    edited = []
+    for text in cells.splitlines(keepends=True):
+        words = text.split()
+        if words and words[0].startswith("X") and "xtrim_sw" in text and words[2] == "SIN":
+            words[2] = "VSS"
+            text = " ".join(words) + "\n"
+        edited.append(text)
+    return "".join(edited)
 
 
-def length_sweep(sizes, out):
-    print(f"Step 1: START gate length, STOP placed at tt for {TARGET_PS} ps at code {PLACE_CODE}", flush=True)
-    deck = probe_deck()
+def code0(cells, out, tag):
+    """Mean step at code 0 at every corner."""
+    deck = stage_deck(codes=[0])
 
-    def one(length):
-        tag = f"l{round(length * 1000)}"
-        start = changed(sizes, {("start", "nmos"): {"l": length}, ("start", "pmos"): {"l": length}})
-        width, steps, delay, placed = place_stop(start, out, tag)
-        slow = simulate(deck, placed, "ss", out / f"{tag}_ss", params={"code": 2})
-        fast = simulate(deck, placed, "ff", out / f"{tag}_ff", params={"code": 29})
-        mean_slow = (slow["step_fall_ps"][0] + slow["step_rise_ps"][0]) / 2
-        mean_fast = (fast["step_fall_ps"][0] + fast["step_rise_ps"][0]) / 2
-        return length, width, delay, mean_slow, mean_fast
+    def one(corner):
+        figures = simulate(deck, cells, corner, out / f"{tag}_{corner}")
+        return corner, (figures["step_fall_ps"][0] + figures["step_rise_ps"][0]) / 2
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        rows = list(pool.map(one, START_LENGTHS))
-    print("  START l | STOP n/p w  | tt delay | ss step, code 2 | ff step, code 29")
-    for length, width, delay, mean_slow, mean_fast in rows:
-        print(
-            f"  {length:.2f} um | {width[0]:.2f}/{width[1]:.2f} um | {delay:5.1f} ps | "
-            f"{mean_slow:5.2f} ps {'ok' if mean_slow <= BAND[0] else 'HIGH'} | "
-            f"{mean_fast:5.2f} ps {'ok' if mean_fast >= BAND[1] else 'LOW'}"
-        )
+        return dict(pool.map(one, CORNERS))
+
+
+def knob_study(cells, out):
+    print("Step 2: corner spread of each part of the code-0 step", flush=True)
+    base = code0(cells, out, "base")
+    bare = code0(without_trim(cells), out, "bare")
+    rows = [("trim bank at code 0", {corner: base[corner] - bare[corner] for corner in CORNERS})]
+    for index, (name, line, kind, field, change) in enumerate(KNOBS):
+        moved = code0(edit(cells, line, kind, field, change), out, f"knob{index}")
+        rows.append((name, {corner: moved[corner] - base[corner] for corner in CORNERS}))
+        print(f"  {name} done", flush=True)
+    print(f"  code-0 step: tt {base['tt']:.2f} ps, ss {base['ss']:.2f} ps, ff {base['ff']:.2f} ps")
+    print("  part of the code-0 step       |    tt    |    ss    |    ff    | ss/ff")
+    for name, change in rows:
+        ratio = change["ss"] / change["ff"] if abs(change["ff"]) > 1e-3 else float("nan")
+        print(f"  {name:29} | {change['tt']:+6.2f}   | {change['ss']:+6.2f}   | {change['ff']:+6.2f}   | {ratio:.2f}")
     return rows
 
 
-def corner_check(sizes, out):
-    print("Step 2: stage bench on the design file at tt, ss and ff", flush=True)
+def corner_check(cells, out):
+    print("Step 3: stage bench on the extracted cells at tt, ss and ff", flush=True)
     deck = stage_deck()
 
     def one(corner):
-        figures = simulate(deck, sizes, corner, out / f"check_{corner}")
+        figures = simulate(deck, cells, corner, out / f"check_{corner}")
         print(f"  {corner} done in {figures['seconds'][0]:.0f} s", flush=True)
         return corner, figures
 
@@ -201,7 +192,7 @@ def corner_check(sizes, out):
     for corner, figures in results.items():
         single = {name: values[0] for name, values in figures.items() if len(values) == 1}
         mean = [(fall + rise) / 2 for fall, rise in zip(figures["step_fall_ps"], figures["step_rise_ps"])]
-        if len(mean) != 32 or "trim_code_cal" not in single:
+        if len(mean) != 32 or "trim_code_cal" not in single or "node_load_ff" not in single:
             raise SimulationError(f"stage bench at {corner} did not print every figure")
         print(
             f"  {corner:6} | {single['trim_code_cal']:4.0f} | {single['step_cal_ps']:7.2f} | "
@@ -210,61 +201,63 @@ def corner_check(sizes, out):
         )
         limit = 5 if corner == "tt" else 15
         checks = [
+            (2 <= single["trim_code_cal"] <= 29, "calibrated code inside 2 to 29"),
             (single["rise_fall_pct"] <= limit, f"rise and fall apart by at most {limit}%"),
+            (single["code_step_max_ps"] <= 0.55, "one code moves the step by 0.55 ps or less"),
             (single["taps_rise"] == 1, "every tap rises"),
             (single["node_load_ff"] >= 25, "node load of 25 fF or more"),
         ]
         if corner == "tt":
             checks.append((35 <= single["stage_delay_ps"] <= 55, "stage delay of 35 ps to 55 ps"))
-            checks.append((BAND[0] <= single["step_cal_ps"] <= BAND[1], "calibrated step in the band"))
         if corner == "ss":
-            checks.append((mean[2] <= BAND[0], "code 2 still below the band"))
-            checks.append((single["code_step_max_ps"] <= 0.55, "one code moves the step by 0.55 ps or less"))
+            checks.append((mean[2] <= BAND[0], "code 2 at or below the band"))
         if corner == "ff":
-            checks.append((mean[29] >= BAND[1], "code 29 still above the band"))
+            checks.append((mean[29] >= BAND[1], "code 29 at or above the band"))
         failures += [f"{corner}: {text}" for passed, text in checks if not passed]
     return results, failures
 
 
-def monte_carlo(sizes, out, code, samples):
-    print(f"Step 3: {samples} mismatch samples at tt, code {code}", flush=True)
+def monte_carlo(cells, out, code, samples):
+    print(f"Step 4: {samples} mismatch samples at tt, code {code}", flush=True)
     deck = (ROOT / "benches" / "stage_mc.sp").read_text()
 
     def one(seed):
-        figures = simulate(deck, sizes, "tt", out / f"mc_{seed}", seed=seed, mismatch=True, params={"code": code})
+        figures = simulate(deck, cells, "tt", out / f"mc_{seed}", seed=seed, mismatch=True, params={"code": code})
         if seed % 10 == 0:
             print(f"  sample {seed} done", flush=True)
-        return figures["step_fall_ps"][0], figures["step_rise_ps"][0], figures["seconds"][0]
+        return figures["step_fall_ps"][0], figures["step_rise_ps"][0]
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         rows = list(pool.map(one, range(1, samples + 1)))
+    failures = []
     for index, edge in enumerate(("fall", "rise")):
         values = [row[index] for row in rows]
-        print(f"  step_{edge}_ps: mean {statistics.mean(values):.2f} ps, sigma {statistics.stdev(values):.3f} ps")
-    print(f"  longest sample run {max(row[2] for row in rows):.1f} s")
-    return rows
+        sigma = statistics.stdev(values)
+        print(f"  step_{edge}_ps: mean {statistics.mean(values):.2f} ps, sigma {sigma:.3f} ps")
+        if sigma > 1.0:
+            failures.append(f"tt: {edge} step sigma of 1.0 ps or less")
+    return failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="First sizing sweep of the vernier stage")
-    parser.add_argument("--design", default="design/coarse_tdc.toml")
+    parser = argparse.ArgumentParser(description="Sizing checks of the vernier stage on extracted cells")
     parser.add_argument("--out", default="build/first_sizing")
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--skip-sweep", action="store_true", help="leave out the START length sweep")
+    parser.add_argument("--skip-knobs", action="store_true", help="leave out the knob study")
     args = parser.parse_args(argv)
 
     os.chdir(ROOT)
-    sizes = design.load(args.design)
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     try:
-        if not args.skip_sweep:
-            length_sweep(sizes, out)
-        results, failures = corner_check(sizes, out)
+        cells = extract(out)
+        if not args.skip_knobs:
+            knob_study(cells, out)
+        results, failures = corner_check(cells, out)
         code = int(results["tt"]["trim_code_cal"][0])
         if args.samples > 1:
-            monte_carlo(sizes, out, code, args.samples)
+            failures += monte_carlo(cells, out, code, args.samples)
     except (SimulationError, KeyError) as error:
         print(f"first_sizing: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 * Vernier stage Monte Carlo bench
 
-.param code=15 edge=30p
+.param code=14 edge=30p
 
 * Supplies and a fixed trim word
 Vdd vdd 0 {vdd}

@@ -179,11 +179,14 @@ class Flavour:
     twists: tuple
 
 
-# Ports run between VSS shields on the side of the channel that the latch nodes do not cross, and the latch
-# nodes swap rows at the axis so that both halves see the same neighbours. Empty rows beside the inputs halve
-# the load that the arbiter adds to the line nodes. The two latch-node rows stay one row apart, because their
-# mutual capacitance slows the latch, and the stack nodes sit next to the devices that they join.
-PORT_ROWS = (("VSS",), (), ("A",), (), ("VSS",), (), ("B",), (), ("VSS",), ("Q",), ("QN",), ("VSS",))
+# Ports run on the side of the channel that the latch nodes do not cross, and the latch nodes swap rows at the
+# axis so that both halves see the same neighbours. The channel is kept short, because every gate crosses it on
+# poly and every latch-node strap crosses it on Metal1. Empty rows beside the inputs keep down the load that the
+# arbiter adds to the line nodes, and shields keep the outputs off the inputs and the latch nodes. The two
+# latch-node rows stay one row apart, because their mutual capacitance slows the latch, and the stack nodes sit
+# next to the devices that they join. The NOR grants run outside the latch rows, beside the part of the row that
+# holds the other half's latch node, because a grant falls as its own latch node rises.
+PORT_ROWS = (("VSS",), (), ("A",), (), ("B",), (), ("VSS",), ("Q",), ("QN",), ("VSS",))
 FLAVOURS = {
     "arb_nand": Flavour(
         "nand",
@@ -200,7 +203,7 @@ FLAVOURS = {
             nor_half(gate, "A", "O1", "O2", "X1", "G1", "Q"),
             nor_half(gate, "B", "O2", "O1", "X2", "G2", "QN"),
         ),
-        (("O1<", "O2>"), ("G1", "G2"), ("O2<", "O1>"), *PORT_ROWS, ("X1", "X2")),
+        (("O1<", "O2>"), (), ("O2<", "O1>"), ("G1", "G2"), *PORT_ROWS, ("X1", "X2")),
         (("O1", "O2"),),
     ),
 }

@@ -3,194 +3,257 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..netlist import TRIM_BITS
-from .draw import LAYERS, VIA, Canvas, snap_up
-from .gates import COPY_SPACE, RAIL, copies, ties
+from .draw import CONT, Canvas, snap_up
+from .gates import RAIL, ties
 
-# Column plan (um from the column's left edge)
-PAD_X = 0.15
-DEVICE_X = 0.39
-COLUMN_GAP = 0.09
-NODE_STRAP = 0.2
-FIRST_COLUMN = 0.66
-
-# Vertical clearances (um)
-SWITCH_OVER_RAIL = 0.4
-SWITCH_OVER_BAR = 0.3
-GATE_ROW = 0.4
-CAP_OVER_GATE_ROW = 0.51
-NODE_OVER_CAP = 0.4
-PAD_HALF = 0.175
-TIER_SPACE = 0.22
-
-# TRIM tracks on Metal2, reached by Metal1 stubs
-TRACK_PITCH = 0.41
-TRACK_OVER_BAR = 0.325
-NODE_OVER_TRACK = 0.5
-STUB_HALF = 0.105
-STUB_CAP = VIA / 2 + 0.05
-
-STRAP = 0.3
 EDGES = ("fall", "rise")
 
+# Diffusion and gate rules (um)
+ENCLOSE = 0.07
+CONT_TO_GATE = 0.11
+JOG_TO_GATE = 0.07
+CONT_PITCH = CONT + 0.18
+PAD = CONT + 2 * ENCLOSE
+ENDCAP = 0.18
+POLY_SPACE = 0.18
+BAR = 0.13
+METAL_SPACE = 0.18
+STRIP_CAP = 0.05
+
+# TRIM tracks on Metal2, reached by Metal1 stubs. The TRIM bars and tracks keep 0.5 um from the
+# strips, twice the rule or more, because their coupling to NODE and to the switch nodes loads the
+# START node at every code and spreads the step over the corners.
+TRACK_PITCH = 0.41
+FIRST_TRACK = 0.5
+TRIM_CLEAR = 0.5
+PAD_CLEAR = METAL_SPACE + 0.175
+STUB_HALF = 0.105
+VIA_PAD_HALF = 0.105
+VIA_PAD_HALF_X = 0.145
+METAL2_AREA = 0.144
+METAL1_AREA = 0.09
+
+# Bank outline (um)
+START_X = 0.3
+STRAP = 0.3
+
 
 @dataclass
-class Footprint:
-    """One PCell copy: its activ width and the left edge of its first drain strip."""
+class Diffusion:
+    net: str
+    bit: int
+    height: float
+    left: float = 0.0
 
+    @property
+    def right(self):
+        return self.left + CONT
+
+
+@dataclass
+class Finger:
+    gate: str
+    bit: int
     width: float
-    drain: float
-
-
-_measured = {}
-_scratch = []
-
-
-def footprint(kind, device):
-    """Measure a PCell in a scratch layout, so that the drawn layout holds no unused cells."""
-    key = (kind, device.w, device.l, device.ng)
-    if key not in _measured:
-        if not _scratch:
-            _scratch.append(Canvas.new_layout())
-        layout = _scratch[0]
-        params = {"w": f"{device.w:.3f}u", "l": f"{device.l:.3f}u", "ng": str(device.ng)}
-        cell = layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {kind} of SG13_dev is not available (is KLAYOUT_PATH set?)")
-        activ = cell.bbox_per_layer(layout.layer(*LAYERS["activ"]))
-        strips = cell.shapes(layout.layer(*LAYERS["metal1"])).each()
-        lefts = sorted({shape.box.left for shape in strips if shape.is_box()})
-        _measured[key] = Footprint(activ.width() / 1000, lefts[1] / 1000)
-    return _measured[key]
-
-
-def span(kind, device):
-    """Width of all copies of a device placed side by side."""
-    unit = footprint(kind, device).width
-    return device.count * unit + (device.count - 1) * COPY_SPACE
+    length: float
+    x: float = 0.0
 
 
 @dataclass
-class Tier:
+class Row:
     bits: tuple
-    base: float
-    first: bool
-    switch_height: float
-    cap_height: float
-    tracks: dict = field(default_factory=dict)
+    diffusions: list
+    fingers: list
 
     @property
-    def bar_top(self):
-        return self.base + RAIL
+    def right(self):
+        return self.diffusions[-1].right + ENCLOSE
+
+
+@dataclass
+class Vertical:
+    """Distances from a strip's centre line, the same for both banks so that both stages share rails and tracks."""
+
+    trim_near: float
+    node_near: float
+    pitch: float
+    tracks: tuple
 
     @property
-    def switch_y(self):
-        return self.bar_top + (SWITCH_OVER_RAIL if self.first else SWITCH_OVER_BAR)
+    def contact(self):
+        return self.trim_near + PAD / 2
 
-    @property
-    def gate_y(self):
-        return self.switch_y + self.switch_height + GATE_ROW
+    def track(self, index):
+        return self.contact + FIRST_TRACK + index * TRACK_PITCH
 
-    @property
-    def cap_y(self):
-        return snap_up(self.gate_y + CAP_OVER_GATE_ROW)
-
-    @property
-    def node_y(self):
-        need = self.cap_y + self.cap_height + NODE_OVER_CAP
-        if self.tracks:
-            need = max(need, max(self.tracks.values()) + NODE_OVER_TRACK)
-        return snap_up(need)
-
-    @property
-    def top(self):
-        return self.node_y + PAD_HALF
+    def rail(self, count):
+        return self.track(count - 1) + VIA_PAD_HALF + METAL_SPACE
 
 
 @dataclass
 class Plan:
-    tiers: list
-    columns: dict
+    rows: list
+    vertical: Vertical
     width: float
-    strap: float
-
-    @property
-    def height(self):
-        return self.tiers[-1].top
+    lower_y: float
+    upper_y: float
+    height: float
+    tracks: dict = field(default_factory=dict)
 
     @property
     def node_y(self):
-        return self.tiers[-1].node_y
+        return round((self.lower_y + self.upper_y) / 2, 4)
 
     @property
     def node_x(self):
-        """Where the START node lands on the top NODE bar."""
-        return NODE_STRAP + STRAP / 2
+        return START_X
 
     @property
-    def tracks(self):
-        return {bit: y for tier in self.tiers for bit, y in tier.tracks.items()}
+    def top_rail(self):
+        return self.height - RAIL
+
+
+def runs(row, bit):
+    """Groups of a bit: SW diffusions that follow one another without a VSS diffusion between them."""
+    found, run = [], []
+    for diffusion in row.diffusions:
+        if diffusion.net == "SW" and diffusion.bit == bit:
+            run.append(diffusion)
+        elif run:
+            found.append(run)
+            run = []
+    if run:
+        found.append(run)
+    return found
 
 
 def units(sizes, edge):
     return sizes["trim"][f"cap_{edge}"], sizes["trim"]["switch"]
 
 
-def bit_devices(sizes, edge, bit):
+def counts(sizes, edge, bit):
+    """Switch and capacitor fingers of one bit."""
     cap, switch = units(sizes, edge)
-    return cap.scaled(2**bit), switch.scaled(2**bit)
+    weight = 2**bit
+    return switch.ng * switch.count * weight, cap.ng * cap.count * weight
 
 
-def column_width(sizes, edge, bit):
-    cap, switch = bit_devices(sizes, edge, bit)
-    return DEVICE_X + max(span("nmos", cap), span("nmos", switch))
+def bit_groups(switches, caps):
+    """Split a bit into groups of two switches around their capacitors; an odd switch leads the last group."""
+    total = (switches + 1) // 2
+    groups = []
+    for index in range(total):
+        share = caps // total + (1 if index < caps % total else 0)
+        pair = 2 if index < switches // 2 else 1
+        groups.append(["switch"] + ["cap"] * share + (["switch"] if pair == 2 else []))
+    return groups
 
 
-def layout_plan(sizes, edge, groups):
-    """Place the bits of each group in one tier, tiers stacked from the VSS rail up."""
-    # Size the tiers by the taller unit of both banks, so that both stage flavours share rails and tracks
-    switch_height = max(0.3, sizes["trim"]["switch"].finger)
-    cap_height = max(max(0.3, units(sizes, side)[0].finger) for side in EDGES)
-    tiers, columns, rights = [], {}, {}
-    base = 0.0
-    for index, bits in enumerate(groups):
-        tier = Tier(tuple(bits), base, index == 0, switch_height, cap_height)
-        first_track = snap_up(tier.bar_top + TRACK_OVER_BAR)
-        tier.tracks = {bit: round(first_track + k * TRACK_PITCH, 3) for k, bit in enumerate(bits)}
-        x = FIRST_COLUMN
-        for bit in bits:
-            columns[bit] = x
-            rights[bit] = x + column_width(sizes, edge, bit)
-            x = snap_up(rights[bit] + COLUMN_GAP)
-        tiers.append(tier)
-        base = snap_up(tier.top + TIER_SPACE)
-
-    strap = snap_up(max(rights.values()) + 0.15)
-    return Plan(tiers, columns, strap + STRAP, strap)
+def gap(width, height):
+    """Contact to gate: Cnt.f where the channel fills the pad, Gat.d past a pad that is taller than the channel."""
+    return CONT_TO_GATE if width >= height - 1e-9 else ENCLOSE + JOG_TO_GATE
 
 
-def groupings(tier_count):
-    seen = set()
-    for assignment in itertools.product(range(tier_count), repeat=TRIM_BITS):
-        groups = tuple(tuple(b for b in range(TRIM_BITS) if assignment[b] == t) for t in range(tier_count))
-        if all(groups) and groups not in seen:
-            seen.add(groups)
-            yield list(groups)
+def contact_span(height):
+    count = max(1, int((height - 2 * ENCLOSE + 0.18 + 1e-9) // CONT_PITCH))
+    return count, count * CONT + (count - 1) * 0.18
+
+
+def strip_half(height):
+    return round(contact_span(height)[1] / 2 + STRIP_CAP, 4)
+
+
+def row_order(sizes, edge, bits):
+    """Bits from the largest down, with a bit that ends on a switch node placed last."""
+    odd = [bit for bit in bits if counts(sizes, edge, bit)[0] % 2]
+    return tuple(sorted((bit for bit in bits if bit not in odd), reverse=True)) + tuple(odd)
+
+
+def place_row(sizes, edge, bits, x0):
+    cap, switch = units(sizes, edge)
+
+    # List fingers and diffusions: VSS outside a group's switches, SW inside
+    diffusions = [Diffusion("VSS", -1, 0.0)]
+    fingers = []
+    for bit in row_order(sizes, edge, bits):
+        for group in bit_groups(*counts(sizes, edge, bit)):
+            for index, kind in enumerate(group):
+                if kind == "switch":
+                    fingers.append(Finger(f"TRIM{bit}", bit, switch.finger, switch.l))
+                else:
+                    fingers.append(Finger("NODE", bit, cap.finger, cap.l))
+                if index < len(group) - 1:
+                    diffusions.append(Diffusion("SW", bit, 0.0))
+            diffusions.append(Diffusion("VSS" if group.count("switch") == 2 else "SW", bit, 0.0))
+
+    # Place them from left to right
+    for index, diffusion in enumerate(diffusions):
+        beside = [f.width for f in fingers[max(0, index - 1):index + 1]]
+        diffusion.height = max([PAD] + beside)
+    x = x0 + ENCLOSE
+    for index, diffusion in enumerate(diffusions):
+        if index:
+            x += gap(fingers[index - 1].width, diffusion.height)
+        diffusion.left = round(x, 4)
+        x = diffusion.right
+        if index < len(fingers):
+            x += gap(fingers[index].width, diffusion.height)
+            fingers[index].x = round(x, 4)
+            x += fingers[index].length
+    return Row(tuple(bits), diffusions, fingers)
+
+
+def vertical(sizes, rows):
+    widths = [units(sizes, edge)[0].finger for edge in EDGES]
+    switch = sizes["trim"]["switch"].finger
+    height = max([PAD, switch] + widths)
+    half = strip_half(height)
+
+    # Keep the contact pads of the TRIM and NODE bars clear of the strips' Metal1
+    trim_near = max(max(widths) / 2 + ENDCAP + TRIM_CLEAR, height / 2 + JOG_TO_GATE, half + PAD_CLEAR - PAD / 2)
+    node_near = max(switch / 2 + ENDCAP + POLY_SPACE, height / 2 + JOG_TO_GATE, half + PAD_CLEAR - BAR / 2)
+    trim_near, node_near = snap_up(trim_near, 0.005), snap_up(node_near, 0.005)
+    pitch = snap_up(2 * node_near + BAR, 0.01)
+    return Vertical(trim_near, node_near, pitch, tuple(len(row) for row in rows))
+
+
+def layout_plan(sizes, edge, split):
+    rows_bits = [tuple(b for b in range(TRIM_BITS) if b in part) for part in split]
+    level = vertical(sizes, rows_bits)
+    rows = [place_row(sizes, edge, bits, START_X) for bits in rows_bits]
+    right = max(row.right for row in rows)
+    width = snap_up(right + METAL_SPACE + 0.1) + STRAP
+
+    lower_y = round(RAIL + level.rail(level.tracks[0]), 4)
+    upper_y = round(lower_y + level.pitch, 4)
+    height = round(upper_y + level.rail(level.tracks[1]) + RAIL, 4)
+    plan = Plan(rows, level, width, lower_y, upper_y, height)
+    for row, centre, sign in ((rows[0], lower_y, -1), (rows[1], upper_y, 1)):
+        for index, bit in enumerate(sorted(row.bits)):
+            plan.tracks[bit] = round(centre + sign * level.track(index), 4)
+    return plan
+
+
+def splits():
+    for mask in range(1, 2**TRIM_BITS - 1):
+        lower = tuple(b for b in range(TRIM_BITS) if mask >> b & 1)
+        upper = tuple(b for b in range(TRIM_BITS) if not mask >> b & 1)
+        yield lower, upper
 
 
 def fold(sizes):
-    """Choose the tiers that give the smallest pair of stages, with the bank about as wide as the inverters."""
+    """Choose the split of bits between the two strips that gives the smallest pair of stages."""
     from . import stage
 
     rows = {edge: stage.row_extent(sizes, edge) for edge in EDGES}
     best = None
-    for tier_count in range(1, 4):
-        for groups in groupings(tier_count):
-            plans = {edge: layout_plan(sizes, edge, groups) for edge in EDGES}
-            width = max(max(plans[edge].width, rows[edge][0]) for edge in EDGES)
-            height = max(plans[edge].height + TIER_SPACE + rows[edge][1] for edge in EDGES)
-            area = width * height
-            if best is None or area < best[0] - 1e-6:
-                best = (area, groups)
+    for split in splits():
+        plans = {edge: layout_plan(sizes, edge, split) for edge in EDGES}
+        width = max(max(plans[edge].width, rows[edge][0]) for edge in EDGES)
+        height = max(plans[edge].height + rows[edge][1] for edge in EDGES)
+        key = (round(width * height, 3), max(p.width for p in plans.values()))
+        if best is None or key < best[0]:
+            best = (key, split)
     return best[1]
 
 
@@ -198,83 +261,111 @@ def plan(sizes, edge):
     return layout_plan(sizes, edge, fold(sizes))
 
 
-def _stub(canvas, x, y_from, y_to):
-    low, high = sorted((y_from, y_to))
-    canvas.box("metal1", x - STUB_HALF, low, x + STUB_HALF, high)
+def _strip(canvas, bank, row, centre, sign):
+    """One strip of switches and capacitors; sign is +1 where the TRIM side lies above the centre line."""
+    level = bank.vertical
+    outer = lambda d: centre + sign * d
+    inner = lambda d: centre - sign * d
 
+    # Draw contact pads and channels
+    for diffusion in row.diffusions:
+        half = diffusion.height / 2
+        canvas.box("activ", diffusion.left - ENCLOSE, centre - half, diffusion.right + ENCLOSE, centre + half)
+    for index, finger in enumerate(row.fingers):
+        left = row.diffusions[index].right + ENCLOSE
+        right = row.diffusions[index + 1].left - ENCLOSE
+        canvas.box("activ", left, centre - finger.width / 2, right, centre + finger.width / 2)
 
-def _track_via(canvas, x, y):
-    """Via1 with its Metal1 end caps along a vertical stub; the Metal2 track gives the other caps."""
-    half = VIA / 2
-    canvas.box("via1", x - half, y - half, x + half, y + half)
-    canvas.box("metal1", x - STUB_HALF, y - STUB_CAP, x + STUB_HALF, y + STUB_CAP)
+    # Contact every diffusion
+    for diffusion in row.diffusions:
+        count, span = contact_span(diffusion.height)
+        bottom = centre - span / 2
+        for index in range(count):
+            y = bottom + index * CONT_PITCH
+            canvas.box("cont", diffusion.left, y, diffusion.right, y + CONT)
+        canvas.box("metal1", diffusion.left, bottom - STRIP_CAP, diffusion.right, bottom + span + STRIP_CAP)
 
+    # Take switch sources out to the rail
+    rail = level.rail(len(row.bits))
+    for diffusion in row.diffusions:
+        if diffusion.net == "VSS":
+            canvas.box("metal1", diffusion.left, centre, diffusion.right, outer(rail + RAIL / 2))
 
-def _gate_bar(canvas, devices, x_left, bar_y, pad_x):
-    gates = [gate for device in devices for gate in device.gates]
-    canvas.box("gatpoly", x_left, bar_y - 0.15, max(g[2] for g in gates), bar_y + 0.15)
-    for gate in gates:
-        canvas.box("gatpoly", gate[0], gate[3], gate[2], bar_y)
-    canvas.poly_contact(pad_x, bar_y)
+    # Join the switch nodes of each bit. A group takes a Metal1 plate or one pad a contact, whichever
+    # holds less Metal1, and the groups meet on Metal2. Magic extracts the Metal1 of a node that a
+    # capacitor's source and drain share as junction area of that capacitor, so it is kept small.
+    for bit in row.bits:
+        vias = []
+        for run in runs(row, bit):
+            span = run[-1].right - run[0].left
+            if len(run) > 1 and span * 0.16 < len(run) * METAL1_AREA:
+                canvas.box("metal1", run[0].left, centre - 0.08, run[-1].right, centre + 0.08)
+                middle = run[(len(run) - 1) // 2]
+                vias.append(middle.left + CONT / 2)
+            else:
+                for diffusion in run:
+                    canvas.metal1_pad(diffusion.left + CONT / 2, centre, 2 * VIA_PAD_HALF_X, 2 * VIA_PAD_HALF)
+                    vias.append(diffusion.left + CONT / 2)
+        for x in vias:
+            canvas.via1(x, centre)
+        left, right = vias[0] - VIA_PAD_HALF_X, vias[-1] + VIA_PAD_HALF_X
+        short = max(0.0, METAL2_AREA / 0.2 - (right - left)) / 2
+        canvas.box("metal2", left - short, centre - 0.1, right + short, centre + 0.1)
 
+    # Run capacitor gates to the NODE bar and switch gates to their TRIM bar
+    for finger in row.fingers:
+        if finger.gate == "NODE":
+            canvas.box("gatpoly", finger.x, outer(finger.width / 2 + ENDCAP), finger.x + finger.length, bank.node_y)
+        else:
+            far = level.trim_near + BAR
+            canvas.box("gatpoly", finger.x, inner(finger.width / 2 + ENDCAP), finger.x + finger.length, outer(far))
 
-def _column(canvas, tier, x0, cap, switch, track_y):
-    pad_x = x0 + PAD_X
-    switches = copies(canvas, "nmos", switch, x0 + DEVICE_X, tier.switch_y)
-    caps = copies(canvas, "nmos", cap, x0 + DEVICE_X, tier.cap_y)
-    gate_y, half = tier.gate_y, 0.08
-
-    # Switch sources to the VSS bar, drains up to the SW bar
-    for device in switches:
-        for strip in device.sources:
-            canvas.box("metal1", strip[0], tier.bar_top - 0.01, strip[2], strip[1])
-        for strip in device.drains:
-            canvas.box("metal1", strip[0], strip[3], strip[2], gate_y + half)
-
-    # Capacitor strips down to the SW bar
-    for device in caps:
-        for strip in device.strips:
-            canvas.box("metal1", strip[0], gate_y - half, strip[2], strip[1])
-    joined = [s for d in switches for s in d.drains] + [s for d in caps for s in d.strips]
-    canvas.box("metal1", min(s[0] for s in joined), gate_y - half, max(s[2] for s in joined), gate_y + half)
-
-    # Gates: switch to its TRIM track, capacitor to NODE
-    _gate_bar(canvas, switches, x0, gate_y, pad_x)
-    _gate_bar(canvas, caps, x0, tier.node_y, pad_x)
-    _stub(canvas, pad_x, gate_y, track_y)
-    _track_via(canvas, pad_x, track_y)
+    # Contact each TRIM bar under its first group and take it to its track
+    for bit in row.bits:
+        switches = [f for f in row.fingers if f.gate == f"TRIM{bit}"]
+        members = [f for f in row.fingers if f.bit == bit]
+        first_group_end = next((f for f in members[1:] if f.gate != "NODE"), members[-1])
+        x = snap_up((members[0].x + first_group_end.x + first_group_end.length) / 2, 0.005)
+        left = min(switches[0].x, x - PAD / 2)
+        right = max(switches[-1].x + switches[-1].length, x + PAD / 2)
+        canvas.box("gatpoly", left, outer(level.trim_near), right, outer(level.trim_near + BAR))
+        y = outer(level.contact)
+        canvas.poly_contact(x, y)
+        track = bank.tracks[bit]
+        canvas.box("metal1", x - STUB_HALF, y, x + STUB_HALF, track)
+        canvas.via1(x, track)
 
 
 def build(layout, name, sizes, edge, bank):
     canvas = Canvas(layout, name)
     width = bank.width
 
-    # Rail, ties and tracks
+    # Draw rails, ties and the strap that joins them
     canvas.box("metal1", 0, 0, width, RAIL)
+    canvas.box("metal1", 0, bank.top_rail, width, bank.height)
+    canvas.box("metal1", width - STRAP, 0, width, bank.height)
     ties(canvas, width, 0)
+    ties(canvas, width, bank.top_rail)
+
+    # Run the TRIM tracks
     for bit, y in bank.tracks.items():
         canvas.box("metal2", 0, y - 0.1, width, y + 0.1)
         canvas.label("metal2", f"TRIM{bit}", 0.3, y)
+
+    # Place strips on both sides of the NODE bar
+    _strip(canvas, bank, bank.rows[0], bank.lower_y, -1)
+    _strip(canvas, bank, bank.rows[1], bank.upper_y, 1)
+
+    # Contact the NODE bar at its left end
+    caps = [f for row in bank.rows for f in row.fingers if f.gate == "NODE"]
+    right = max(f.x + f.length for f in caps)
+    canvas.box("gatpoly", bank.node_x - PAD / 2, bank.node_y - BAR / 2, right, bank.node_y + BAR / 2)
+    canvas.poly_contact(bank.node_x, bank.node_y)
+
     canvas.label("metal1", "VSS", width / 2, RAIL / 2)
-
-    # Columns, tier by tier
-    for tier in bank.tiers:
-        if not tier.first:
-            canvas.box("metal1", bank.columns[tier.bits[0]] + DEVICE_X, tier.base, width, tier.bar_top)
-        for bit in tier.bits:
-            cap, switch = bit_devices(sizes, edge, bit)
-            _column(canvas, tier, bank.columns[bit], cap, switch, tier.tracks[bit])
-        node_end = bank.columns[tier.bits[-1]] + PAD_X + 0.13
-        canvas.box("metal1", NODE_STRAP, tier.node_y - 0.08, node_end, tier.node_y + 0.08)
-
-    # Straps joining the tiers: NODE on the left, VSS on the right
-    if len(bank.tiers) > 1:
-        low, high = bank.tiers[0].node_y, bank.tiers[-1].node_y
-        canvas.box("metal1", NODE_STRAP, low - 0.08, NODE_STRAP + STRAP, high + 0.08)
-        canvas.box("metal1", bank.strap, 0, width, bank.tiers[-1].bar_top)
     canvas.label("metal1", "NODE", bank.node_x, bank.node_y)
-    tiers = " / ".join(",".join(str(bit) for bit in tier.bits) for tier in bank.tiers)
-    print(f"trim: {name} with bits {tiers} in tiers, {width:.2f} x {bank.height:.2f} um")
+    rows = " / ".join(",".join(str(bit) for bit in row.bits) for row in bank.rows)
+    print(f"trim: {name} with bits {rows} in its strips, {width:.2f} x {bank.height:.2f} um")
     return canvas.cell
 
 

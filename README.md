@@ -50,3 +50,20 @@ Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (
 ## Design file
 
 design/coarse_tdc.toml holds the width, length, finger count and instance count of every device, and nothing else sets a size. `python3 -m bucketvernier netlist` writes the cell schematics from it, and `bucketvernier/layout/build.py` draws the layouts from it. A width is the total over the fingers of one instance, and `count` repeats the instance in parallel (never `m=`, which ngspice can drop on a subcircuit). Widths, lengths and finger widths must be multiples of 10 nm.
+
+## Working on a cell
+
+You can run one bench on the schematics or on the extracted layouts while you design, without a full sign-off:
+
+```
+make all
+signoff sim signoff/coarse_tdc.toml stage --schematic --corner tt
+signoff sim signoff/coarse_tdc.toml arbiter --corner ss --out build/sim_arbiter_ss
+signoff run signoff/coarse_tdc.toml --only drc,lvs,pex
+```
+
+Give each `signoff sim` that runs beside another its own `--out` folder. doc/coarse_tdc.md describes the cells and their benches, and doc/first_sizing.md how the first device sizes were chosen.
+
+## CI time
+
+A whole `signoff run signoff/coarse_tdc.toml` runs the stage, arbiter and dco_hold benches at three corners and 30 mismatch samples of stage_mc and arbiter_mc. CI prints the CPU-minutes of each run. The 31-stage block's linearity bench with its 40-sample Monte Carlo is not built yet, and it will need far more than the present run (see doc/coarse_tdc.md).

@@ -42,3 +42,9 @@ The block must therefore pass one START edge and one STOP edge per conversion th
 | arbiter | each flavour's offset and resolution time with the line's own edges, and whether it holds and resets at 10 MS/s and in a pulse train |
 | arbiter_mc | the two offsets, for the Monte Carlo sigma |
 | dco_hold | a short line with a 500 ps STOP pulse, to show whether the word holds |
+
+## Simulation time of the block
+
+A 32-stage line of the extracted stage cells with an extracted arbiter on each of nodes 1 to 31 took 58 s of ngspice time for a 5 ns pulse train at tt, one thread, with a 20 ps print step (about 11.7 s per simulated ns). The same line with a 2 ps print step, which ngspice also takes as its largest time step, took 415 s for 10 ns (41.5 s per ns). That run used the cell sizes of the first sizing, before the arbiters and the line were enlarged, so the present cells will run slower still.
+
+The planned linearity bench carries 31 conversions in one transient and halves every bracket in later transients. With conversions spaced at twice the shortest crossing pulse (about 400 ps at tt) and six transients of about 14 ns, one extracted run at tt would take about 16 CPU-minutes, and 40 Monte Carlo samples about 11 CPU-hours. That is far beyond CI's 60 minutes, so the linearity bench must be planned again (fewer and shorter transients, fewer samples in CI, or a faster model of the line) before the block is built.
