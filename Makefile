@@ -39,7 +39,7 @@ signoff: all
 	for config in $(CONFIGS); do \
 		echo "== signoff run signoff/$$config.toml"; \
 		/usr/bin/time -f "%U %S" -o build/signoff-$$config.cpu signoff run signoff/$$config.toml || status=1; \
-		awk -v name=$$config '{ printf "signoff run %s: %.1f CPU-minutes\n", name, ($$1 + $$2) / 60 }' build/signoff-$$config.cpu; \
+		awk -v name=$$config '/^[0-9.]+ [0-9.]+$$/ { printf "signoff run %s: %.1f CPU-minutes\n", name, ($$1 + $$2) / 60 }' build/signoff-$$config.cpu; \
 	done; \
 	exit $$status
 

@@ -24,7 +24,7 @@ BAND = (10.25, 10.8)
 WORKERS = 3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# Knobs of the code-0 step: the devices of one inverter and of its dummy on the other line
+# Knobs of the code-0 step, each on an inverter and on its dummy on the other line
 LINES = {"START": (("sin", "sout"), ("tin", "dumt")), "STOP": (("tin", "tout"), ("sin", "dums"))}
 KNOBS = (
     ("START NMOS width +5%", "START", "nmos", "w", lambda v: v * 1.05),

@@ -59,12 +59,12 @@ First review
      - CI time: 47 runs of about 5.7 minutes each, over 130 minutes on two cores.
      - high
      - Single-inverter stages, one trim node a stage, refinement driven by the figures, and CPU time printed by CI.
-     - ``make signoff`` prints the CPU-minutes of every signoff run, and CI prints them. The stage bench reports its own run time per simulated nanosecond in doc/first_sizing.md.
+     - ``make signoff`` prints the CPU-minutes of every signoff run, and CI prints them (93 CPU-minutes for the cells of this release). The ngspice time per simulated nanosecond of an extracted 32-stage line, and the estimate of the block's linearity run that follows from it, are in the coarse TDC user guide, section Simulation time of the block.
    * - 10
      - The mismatch budget counted delvto alone, while the kit also draws a 2 nm length offset for every device instance, so the step's sigma came to 2.35 ps.
      - high
      - The whole mismatch model is used, with gate length and parallel instances chosen to hold the step's sigma at 1.0 ps.
-     - The stage_mc bench under signoff's Monte Carlo, held by the row step_sigma. The INL stretch row over 40 samples needs the block (pending).
+     - The stage_mc bench under signoff's Monte Carlo, held by the rows step_sigma_fall and step_sigma_rise (0.59 ps and 0.58 ps over 30 samples). The INL stretch row over 40 samples needs the block (pending).
    * - 11
      - The sweep compared on a 2% grid, 11% of a 5 ps step.
      - low
@@ -87,17 +87,17 @@ Second review
      - A small START inverter on a 25 fF node gave 133 ps stages, a 150 ps pulse died by node 10 at tt, and the bench would find no threshold.
      - critical
      - The line inverters drive a node that is mostly their own line's gates, for a stage delay near 35 ps to 55 ps at tt, and the pulse spacing follows the shortest pulse that crosses the line at ss.
-     - The stage bench prints stage_delay_ps and min_pulse_ps at every corner.
+     - The stage bench prints stage_delay_ps (row stage_delay, 53.7 ps at tt after extraction) and min_pulse_ps (198 ps at tt and 271 ps at ss). The arbiter bench's train check (row hold_train) shows that the extracted arbiters are still too slow for such a train at tt and ss, which stays in signoff/pending.
    * - 13
      - A 2 nm length offset and a 14 mV input shift gave a code sigma near 3.7 ps, so dnl_mc failed.
      - high
      - Shorter stages, and the line and arbiter sized against the whole mismatch model.
-     - The stage_mc and arbiter_mc benches under signoff's Monte Carlo, held by the rows step_sigma and arbiter_sigma.
+     - The stage_mc and arbiter_mc benches under signoff's Monte Carlo, held by the rows step_sigma_fall, step_sigma_rise, arbiter_sigma_nand and arbiter_sigma_nor. The step's sigma is 0.59 ps and the NOR offset's 0.79 ps, but the NAND offset's is 1.15 ps, so arbiter_sigma_nand stays in signoff/pending.
    * - 14
      - One NMOS trim unit adds about twice as much to a falling node as to a rising one, so the steps were 33% apart at ss.
      - high
      - Rising nodes get larger units (cap_rise), and the steps must agree within 5% at tt and 15% at ss and ff at the calibrated code.
-     - The stage bench's rise_fall_pct, held by the rows rise_fall_tt and rise_fall_corners.
+     - The stage bench's rise_fall_pct, held by the rows rise_fall_tt and rise_fall_corners (2.6% at tt, 0.4% at ss, 4.2% at ff after extraction).
 
 Cases from the review of the plan and the specification
 -------------------------------------------------------

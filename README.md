@@ -62,7 +62,7 @@ signoff sim signoff/coarse_tdc.toml arbiter --corner ss --out build/sim_arbiter_
 signoff run signoff/coarse_tdc.toml --only drc,lvs,pex
 ```
 
-Give each `signoff sim` that runs beside another its own `--out` folder. doc/coarse_tdc.md describes the cells and their benches, and doc/first_sizing.md how the first device sizes were chosen.
+Give each `signoff sim` that runs beside another its own `--out` folder. doc/coarse_tdc.md describes the cells and their benches, and doc/first_sizing.md how the present device sizes were chosen against the extracted cells.
 
 ## CI time
 

@@ -43,6 +43,45 @@ The block must therefore pass one START edge and one STOP edge per conversion th
 | arbiter_mc | the two offsets, for the Monte Carlo sigma |
 | dco_hold | a short line with a 500 ps STOP pulse, to show whether the word holds |
 
+## Results
+
+The figures below come from the `signoff run signoff/coarse_tdc.toml` that CI's script ran on a clean clone on the extracted cells (commit "Re-sized line and arbiters against the extracted cells"). The Monte Carlo rows use 30 fixed-seed mismatch samples at tt.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| calibrated trim code | 14 | 4 | 27 | 2 to 29, met |
+| mean step at that code | 10.74 ps | 10.73 ps | 10.77 ps | |
+| largest step from one code to the next | 0.37 ps | 0.52 ps | 0.26 ps | 0.55 ps or less, met |
+| rising and falling steps apart | 2.6% | 0.4% | 4.2% | 5% at tt and 15% at ss and ff, met |
+| START stage delay | 53.7 ps | 77.3 ps | 39.4 ps | 35 ps to 55 ps at tt, met |
+| START node load | 95.9 fF | 92.4 fF | 99.3 fF | 25 fF or more, met |
+| shortest pulse that crosses 31 stages | 198 ps | 271 ps | 149 ps | stretch, 300 ps or less |
+| every tap rises | 1 | 1 | 1 | met |
+| NAND / NOR offset | 4.44 / 2.29 ps | 6.46 / 3.55 ps | 2.87 / 1.51 ps | |
+| offsets apart | 2.15 ps | 2.91 ps | 1.36 ps | 1 ps or less, missed |
+| NAND / NOR decision, 2 ps past the offset | 290 / 307 ps | 535 / 551 ps | 165 / 178 ps | |
+| hold and reset, one conversion at 10 MS/s | 1 | 1 | 1 | met |
+| hold and reset, train at the shortest pulse | 0 | 0 | 1 | missed at tt and ss |
+| word held with a 500 ps STOP pulse (dco_hold) | 0 | 0 | 0 | missed, needs the input gate |
+
+| Monte Carlo figure at tt | sigma | row |
+|---|---|---|
+| falling step | 0.59 ps | 1.0 ps or less, met |
+| rising step | 0.58 ps | 1.0 ps or less, met |
+| NAND offset | 1.15 ps | 1.0 ps or less, missed |
+| NOR offset | 0.79 ps | 1.0 ps or less, met |
+
+The missed rows stand in signoff/pending with their figures. The offsets differ because the rising nodes, where the NAND arbiters sit, have slower edges than the falling nodes. The train fails at tt and ss because the extracted latches take longer to decide than the high phase of a train whose phases are as short as the shortest crossing pulse.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| stage_fall | 362.8 | 63.7 |
+| stage_rise | 362.8 | 69.4 |
+| trim_fall | 133.4 | 31.9 |
+| trim_rise | 182.9 | 42.3 |
+| arb_nand | 163.4 | 34.0 |
+| arb_nor | 229.9 | 47.4 |
+
 ## Simulation time of the block
 
 A 32-stage line of the extracted stage cells with an extracted arbiter on each of nodes 1 to 31 took 58 s of ngspice time for a 5 ns pulse train at tt, one thread, with a 20 ps print step (about 11.7 s per simulated ns). The same line with a 2 ps print step, which ngspice also takes as its largest time step, took 415 s for 10 ns (41.5 s per ns). That run used the cell sizes of the first sizing, before the arbiters and the line were enlarged, so the present cells will run slower still.
