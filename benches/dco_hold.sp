@@ -1,6 +1,4 @@
 * DCO-driven STOP hold bench
-* START rises and stays high; STOP rises with it and falls 500 ps later, as from a 1 GHz DCO.
-* STOP leads at every node, so every Q must read 0 from capture to the end of the conversion.
 
 .param tedge=20p
 .param tstart=100p
@@ -16,6 +14,7 @@ Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 {vdd}
 
+* START stays high, STOP falls after 500 ps as from a 1 GHz DCO, so every Q must stay 0
 Vstart s0 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
 Vstop t0 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+thigh} {vdd} {tstart+thigh+tedge} 0)
 

@@ -1,7 +1,4 @@
 # Cell layout build
-#
-# Run as: klayout -zz -r bucketvernier/layout/build.py -rd design=FILE -rd out=DIR [-rd cells="a b"]
-# with KLAYOUT_PATH pointing at the kit's KLayout folder, so that SG13_dev is loaded.
 import importlib
 import sys
 from pathlib import Path
@@ -40,7 +37,7 @@ def build(design_path, out_dir, cells):
         print(f"build: wrote {path} ({box.width():.2f} x {box.height():.2f} um)")
 
 
-# Read the -rd variables that KLayout sets as globals
+# Read the -rd variables that KLayout sets as globals; KLAYOUT_PATH must hold the kit's folder for SG13_dev
 design_arg = globals().get("design", "design/coarse_tdc.toml")
 out_arg = globals().get("out", "build/gds")
 cells_arg = globals().get("cells", " ".join(GENERATORS)).split()
