@@ -129,8 +129,8 @@ def placement(sizes, edge):
 
 def row_heights(sizes):
     pairs = [sizes[section] for section in ("start", "stop", "tap")]
-    nmos = max(max(0.3, pair["nmos"].finger) for pair in pairs)
-    pmos = max(max(0.3, pair["pmos"].finger) for pair in pairs)
+    nmos = max(pair["nmos"].finger for pair in pairs)
+    pmos = max(pair["pmos"].finger for pair in pairs)
     return nmos, pmos
 
 
