@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 DESIGN ?= design/coarse_tdc.toml
 CONFIGS ?= coarse_tdc vernier_sizing
-CELLS := trim_fall trim_rise stage_fall stage_rise arb_nand arb_nor
+CELLS := trim stage_fall stage_rise arb_nand
 SOURCES := $(wildcard bucketvernier/*.py) $(DESIGN)
 LAYOUT_SOURCES := $(wildcard bucketvernier/layout/*.py) $(SOURCES)
 
@@ -14,7 +14,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SCHEMATICS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test unit signoff clean
+.PHONY: all netlists layouts test unit polyres signoff clean
 
 all: netlists layouts
 
@@ -28,10 +28,14 @@ $(SCHEMATICS) &: $(SOURCES)
 $(LAYOUTS) &: $(LAYOUT_SOURCES)
 	$(KLAYOUT) -zz -r bucketvernier/layout/build.py -rd design=$(DESIGN) -rd out=build/gds
 
-test: unit all signoff
+test: unit all polyres signoff
 
 unit:
 	$(PYTHON) -m pytest tests
+
+# Hold the poly RC of the trim capacitor gates under 1% of the smallest calibrated step (10.25 ps), because extraction gives poly no resistance
+polyres: build/gds/trim.gds
+	$(PYTHON) -m bucketvernier.polyres build/gds/trim.gds trim --net NODE --limit-ps 0.1025
 
 # Run every config, print its CPU time, and fail at the end if any run failed
 signoff: all

@@ -1,158 +1,197 @@
 * Arbiter offsets for Monte Carlo
 
-* Set the stimulus timing
+* Trim code calibrated at nominal tt by the stage bench, which checks that the two agree
+.param code=15
 .param tfirst = 20p
 .param tedge = 30p
-.param d_nand = 0 d_nor = 0
+.param period = 20n
+.param width = {period/2-tedge}
+.param d_3 = 0 e_3 = 0 d_4 = 0 e_4 = 0
 
-* Build five stages of both lines, with arbiters beside the node read and trim code 16
-.subckt line_pair SIN TIN S2 T2 S3 T3 S4 T4 Q2 QN2 Q3 QN3 Q4 QN4 TRIMMID VDD VSS
-X1 SIN TIN S1 T1 VSS VSS VSS VSS TRIMMID TAPS1 TAPT1 VDD VSS stage_rise
-X2 S1 T1 S2 T2 VSS VSS VSS VSS TRIMMID TAPS2 TAPT2 VDD VSS stage_fall
-X3 S2 T2 S3 T3 VSS VSS VSS VSS TRIMMID TAPS3 TAPT3 VDD VSS stage_rise
-X4 S3 T3 S4 T4 VSS VSS VSS VSS TRIMMID TAPS4 TAPT4 VDD VSS stage_fall
-X5 S4 T4 S5 T5 VSS VSS VSS VSS TRIMMID TAPS5 TAPT5 VDD VSS stage_rise
-XA2 S2 T2 Q2 QN2 VDD VSS arb_nand
-XA3 S3 T3 Q3 QN3 VDD VSS arb_nor
-XA4 S4 T4 Q4 QN4 VDD VSS arb_nand
-CQ2 Q2 VSS 2f
-CQN2 QN2 VSS 2f
-CQ3 Q3 VSS 2f
-CQN3 QN3 VSS 2f
-CQ4 Q4 VSS 2f
-CQN4 QN4 VSS 2f
+* Lines read at falling node 3 and rising node 4; only the node read carries an arbiter, because
+* every other arbiter sits behind its taps and does not load the line
+.subckt line3 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
+X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
+X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
+X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
+X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
+X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
+XA3 PS3 PT3 Q QN VDD VSS arb_nand
+CQ Q VSS 2f
+CQN QN VSS 2f
 .ends
 
-* Feed the supplies
+.subckt line4 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
+X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
+X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
+X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
+X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
+X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
+X6 S5 T5 S6 T6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS5 PT5 VDD VSS stage_fall
+XA4 PS4 PT4 Q QN VDD VSS arb_nand
+CQ Q VSS 2f
+CQN QN VSS 2f
+.ends
+
+* Supplies and the fixed trim word
 Vdd vdd 0 {vdd}
-Vtrim trim_mid 0 {vdd}
+Vtrim0 trim0 0 {vdd*(code % 2)}
+Vtrim1 trim1 0 {vdd*(floor(code/2) % 2)}
+Vtrim2 trim2 0 {vdd*(floor(code/4) % 2)}
+Vtrim3 trim3 0 {vdd*(floor(code/8) % 2)}
+Vtrim4 trim4 0 {vdd*(floor(code/16) % 2)}
+Vtrimb0 trimb0 0 {vdd*(1 - (code % 2))}
+Vtrimb1 trimb1 0 {vdd*(1 - (floor(code/2) % 2))}
+Vtrimb2 trimb2 0 {vdd*(1 - (floor(code/4) % 2))}
+Vtrimb3 trimb3 0 {vdd*(1 - (floor(code/8) % 2))}
+Vtrimb4 trimb4 0 {vdd*(1 - (floor(code/16) % 2))}
 
-* Drive the NAND pair, read at rising node 4
-Vstart_nand start_nand 0 PULSE(0 {vdd} {tfirst+max(0,-d_nand)} {tedge} {tedge} 10n 20n)
-Vstop_nand stop_nand 0 PULSE(0 {vdd} {tfirst+max(0,d_nand)} {tedge} {tedge} 10n 20n)
-Xnand start_nand stop_nand s2_nand t2_nand s3_nand t3_nand a_nand b_nand q2_nand qn2_nand q3_nand qn3_nand q_nand qn_nand trim_mid vdd 0 line_pair
+* Drive the pair read at falling node 3; STOP's second edge in the hold checks is set apart
+Vstart_3 start_3 0 PULSE(0 {vdd} {tfirst+max(0,-d_3)} {tedge} {tedge} {width} {period})
+Vstop_3 stop_3 stop2_3 PULSE(0 {vdd} {tfirst+max(0,d_3)} {tedge} {tedge} {width} {2*period})
+Vstop2_3 stop2_3 0 PULSE(0 {vdd} {tfirst+max(0,-d_3)+period+e_3} {tedge} {tedge} {width} {2*period})
+Xl3 start_3 stop_3 q_3 qn_3 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd 0 line3
 
-* Drive the NOR pair, read at falling node 3
-Vstart_nor start_nor 0 PULSE(0 {vdd} {tfirst+max(0,-d_nor)} {tedge} {tedge} 10n 20n)
-Vstop_nor stop_nor 0 PULSE(0 {vdd} {tfirst+max(0,d_nor)} {tedge} {tedge} 10n 20n)
-Xnor start_nor stop_nor s2_nor t2_nor a_nor b_nor s4_nor t4_nor q2_nor qn2_nor q_nor qn_nor q4_nor qn4_nor trim_mid vdd 0 line_pair
-
-* Seed the idle line levels, so that each operating point converges without gmin stepping
-.nodeset v(xnand.s1)={vdd} v(xnand.t1)={vdd} v(s2_nand)=0 v(t2_nand)=0 v(s3_nand)={vdd} v(t3_nand)={vdd}
-.nodeset v(a_nand)=0 v(b_nand)=0 v(xnand.s5)={vdd} v(xnand.t5)={vdd}
-.nodeset v(xnor.s1)={vdd} v(xnor.t1)={vdd} v(s2_nor)=0 v(t2_nor)=0 v(a_nor)={vdd} v(b_nor)={vdd}
-.nodeset v(s4_nor)=0 v(t4_nor)=0 v(xnor.s5)={vdd} v(xnor.t5)={vdd}
+* Drive the pair read at rising node 4
+Vstart_4 start_4 0 PULSE(0 {vdd} {tfirst+max(0,-d_4)} {tedge} {tedge} {width} {period})
+Vstop_4 stop_4 stop2_4 PULSE(0 {vdd} {tfirst+max(0,d_4)} {tedge} {tedge} {width} {2*period})
+Vstop2_4 stop2_4 0 PULSE(0 {vdd} {tfirst+max(0,-d_4)+period+e_4} {tedge} {tedge} {width} {2*period})
+Xl4 start_4 stop_4 q_4 qn_4 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd 0 line4
 
 .control
 set num_threads=1
 
 * Declare every value kept across runs
-let span = 25e-12
-let nsteps = 8
-let settle = 1.0e-9
+let span = 15e-12
+let nsteps = 7
+let settle = 0.6e-9
 let step = 0
 let tstop = 0
 let tend = 0
-let lev = 0
 let tmp = 0
-foreach flav nand nor
-  let ok_{$flav} = 1
-  let ta0_{$flav} = 0
-  let tb0_{$flav} = 0
-  let lo_{$flav} = 0
-  let hi_{$flav} = 0
-  let lo0_{$flav} = 0
-  let hi0_{$flav} = 0
-  let skew_{$flav} = 0
-  let skew_lo_{$flav} = 0
-  let skew_hi_{$flav} = 0
-  let try_{$flav} = 0
+let vsup = 0
+let lev = 0
+foreach k 3 4
+  let ok_{$k} = 1
+  let ta0_{$k} = 0
+  let tb0_{$k} = 0
+  let skew_{$k} = 0
+  let lo_{$k} = 0
+  let hi_{$k} = 0
+  let skew_lo_{$k} = 0
+  let skew_hi_{$k} = 0
+  let try_{$k} = 0
+  let win_{$k} = 0
 end
+op
+let vsup = v(vdd)
+let lev = 0.5*vsup
+destroy all
 
 * Read the line skew at zero source delay
-echo "arbiter mc: line skew at zero source delay"
 tran 1p 2n 0 10p
-let lev = 0.5*v(vdd)[0]
-foreach flav nand nor
-  meas tran amax max v(a_{$flav}) >> measures.log
-  meas tran amin min v(a_{$flav}) >> measures.log
-  meas tran bmax max v(b_{$flav}) >> measures.log
-  meas tran bmin min v(b_{$flav}) >> measures.log
+foreach k 3 4
+  meas tran amax max v(xl{$k}.s{$k}) >> measures.log
+  meas tran amin min v(xl{$k}.s{$k}) >> measures.log
+  meas tran bmax max v(xl{$k}.t{$k}) >> measures.log
+  meas tran bmin min v(xl{$k}.t{$k}) >> measures.log
   if amax < lev | amin > lev | bmax < lev | bmin > lev
-    echo "arbiter mc: $flav line edges do not reach the arbiter in 2 ns"
-    let ok_$flav = 0
+    echo "arbiter mc: $k line edges do not reach the arbiter in 2 ns"
+    let ok_$k = 0
   else
-    meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
-    meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
-    let ta0_{$flav} = ta
-    let tb0_{$flav} = tb
+    meas tran ta when v(xl{$k}.s{$k})=$&lev cross=1 >> measures.log
+    meas tran tb when v(xl{$k}.t{$k})=$&lev cross=1 >> measures.log
+    let ta0_{$k} = ta
+    let tb0_{$k} = tb
     let tmp = tb - ta
-    let lo_{$flav} = 0 - tmp - span
-    let hi_{$flav} = 0 - tmp + span
-    let lo0_{$flav} = lo_$flav
-    let hi0_{$flav} = hi_$flav
-    let tmp = ta + span + settle
-    if tmp > tstop
-      let tstop = tmp
-    end
-    let tmp = tb + hi_$flav + settle
-    if tmp > tstop
-      let tstop = tmp
-    end
+    let lo_{$k} = 0 - tmp - span
+    let hi_{$k} = 0 - tmp + span
   end
 end
 destroy all
 
-* Halve each bracket, and reject one that never moved an end
-let step = 0
+* Stop each search run once the later edge has had time to resolve
+foreach k 3 4
+  if ok_$k = 1
+    let tmp = ta0_$k
+    if lo_$k < 0
+      let tmp = ta0_$k - lo_$k
+    end
+    if tmp + settle > tstop
+      let tstop = tmp + settle
+    end
+    let tmp = tb0_$k
+    if hi_$k > 0
+      let tmp = tb0_$k + hi_$k
+    end
+    if tmp + settle > tstop
+      let tstop = tmp + settle
+    end
+  end
+end
+
+* Try both bracket ends, then halve each bracket; an undecided latch fails the search
+let step = -2
 while step < nsteps
-  if ok_nand = 0 & ok_nor = 0
+  if ok_3 = 0 & ok_4 = 0
     break
   end
-  foreach flav nand nor
-    let tmp = 0.5*(lo_{$flav} + hi_{$flav})
-    let try_{$flav} = tmp
-    alterparam d_{$flav} = $&tmp
+  foreach k 3 4
+    let tmp = 0.5*(lo_{$k} + hi_{$k})
+    if step = -2
+      let tmp = lo_$k
+    end
+    if step = -1
+      let tmp = hi_$k
+    end
+    let try_{$k} = tmp
+    alterparam d_{$k} = $&tmp
   end
   reset
   let tend = tstop - 2e-12
-  tran 1p $&tstop 0 5p
-  foreach flav nand nor
-    if ok_$flav = 1
-      meas tran ta when v(a_{$flav})=$&lev cross=1 >> measures.log
-      meas tran tb when v(b_{$flav})=$&lev cross=1 >> measures.log
-      meas tran qend find v(q_{$flav}) at=$&tend >> measures.log
-      meas tran qnend find v(qn_{$flav}) at=$&tend >> measures.log
-      let skew_{$flav} = tb - ta
-      if qend > qnend
-        let hi_{$flav} = try_$flav
-        let skew_hi_{$flav} = skew_$flav
+  tran 1p $&tstop 0 2p
+  foreach k 3 4
+    if ok_$k = 1
+      meas tran ta when v(xl{$k}.s{$k})=$&lev cross=1 >> measures.log
+      meas tran tb when v(xl{$k}.t{$k})=$&lev cross=1 >> measures.log
+      meas tran qend find v(q_{$k}) at=$&tend >> measures.log
+      meas tran qnend find v(qn_{$k}) at=$&tend >> measures.log
+      let skew_{$k} = tb - ta
+      let win_{$k} = qend - qnend
+      if abs(win_$k) < lev
+        echo "arbiter mc: $k latch undecided at the end of a search run"
+        let ok_$k = 0
+      end
+      if step = -2 & win_$k > 0
+        echo "arbiter mc: $k bracket does not hold, START wins at its low end"
+        let ok_$k = 0
+      end
+      if step = -1 & win_$k < 0
+        echo "arbiter mc: $k bracket does not hold, STOP wins at its high end"
+        let ok_$k = 0
+      end
+      if win_$k > 0
+        let hi_{$k} = try_$k
+        let skew_hi_{$k} = skew_$k
       else
-        let lo_{$flav} = try_$flav
-        let skew_lo_{$flav} = skew_$flav
+        let lo_{$k} = try_$k
+        let skew_lo_{$k} = skew_$k
       end
     end
   end
   destroy all
   let step = step + 1
 end
-foreach flav nand nor
-  if lo_$flav = lo0_$flav | hi_$flav = hi0_$flav
-    echo "arbiter mc: $flav offset lies outside its bracket"
-    let ok_$flav = 0
-  end
-end
+echo "arbiter mc: search done after $&nsteps halvings"
 
-* Print the offsets
-foreach flav nand nor
-  if ok_$flav = 1
-    let {$flav}_offset_ps = 0.5e12*(skew_lo_{$flav} + skew_hi_{$flav})
-    print {$flav}_offset_ps
-  end
+* Print the offsets, as START's lead at the node when the latch changes sides
+if ok_3 = 1
+  let fall_offset_ps = 0.5e12*(skew_lo_3 + skew_hi_3)
+  print fall_offset_ps
 end
-if ok_nand = 1 & ok_nor = 1
-  let offset_diff_ps = abs(nand_offset_ps - nor_offset_ps)
-  print offset_diff_ps
+if ok_4 = 1
+  let rise_offset_ps = 0.5e12*(skew_lo_4 + skew_hi_4)
+  print rise_offset_ps
 end
 .endc
 .end

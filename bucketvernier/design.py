@@ -13,10 +13,13 @@ SECTIONS = {
     "start": ("nmos", "pmos"),
     "stop": ("nmos", "pmos"),
     "tap": ("nmos", "pmos"),
-    "trim": ("cap_fall", "cap_rise", "switch"),
+    "relay": ("nmos", "pmos"),
+    "trim": ("ncap", "nswitch", "nhold", "pcap", "pswitch", "phold"),
     "nand": ("nmos", "pmos", "feedback_nmos", "feedback_pmos", "filter_nmos", "filter_pmos"),
-    "nor": ("nmos", "pmos", "feedback_nmos", "feedback_pmos", "filter_nmos", "filter_pmos", "out_nmos", "out_pmos"),
 }
+
+# Trim fingers grow up to this many unit widths, then the finger count doubles
+TRIM_FINGER_UNITS = 2
 FIELDS = ("w", "l", "ng", "count")
 
 
@@ -37,9 +40,10 @@ class Device:
     def finger(self):
         return round(self.w / self.ng, 6)
 
-    def scaled(self, units):
-        """Return the device with `units` times the width and fingers."""
-        return Device(round(self.w * units, 6), self.l, self.ng * units, self.count)
+    def bit(self, bit):
+        """Trim bit `bit`: 2**bit times the width, in fingers of at most TRIM_FINGER_UNITS unit widths."""
+        weight = 2**bit
+        return Device(round(self.w * weight, 6), self.l, self.ng * max(1, weight // TRIM_FINGER_UNITS), self.count)
 
 
 def on_grid(value):

@@ -5,16 +5,15 @@ from . import design as designfile
 
 TRIM_BITS = 5
 TRIM_PORTS = " ".join(f"TRIM{bit}" for bit in range(TRIM_BITS))
+TRIMB_PORTS = " ".join(f"TRIMB{bit}" for bit in range(TRIM_BITS))
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 PORTS = {
-    "trim_fall": f"NODE {TRIM_PORTS} VSS",
-    "trim_rise": f"NODE {TRIM_PORTS} VSS",
-    "stage_fall": f"SIN TIN SOUT TOUT {TRIM_PORTS} TAPS TAPT VDD VSS",
-    "stage_rise": f"SIN TIN SOUT TOUT {TRIM_PORTS} TAPS TAPT VDD VSS",
+    "trim": f"NODE {TRIM_PORTS} {TRIMB_PORTS} VDD VSS",
+    "stage_fall": f"SIN TIN SOUT TOUT {TRIM_PORTS} {TRIMB_PORTS} TAPS TAPT VDD VSS",
+    "stage_rise": f"SIN TIN SOUT TOUT {TRIM_PORTS} {TRIMB_PORTS} TAPS TAPT VDD VSS",
     "arb_nand": "A B Q QN VDD VSS",
-    "arb_nor": "A B Q QN VDD VSS",
 }
 CELLS = tuple(PORTS)
 
@@ -44,14 +43,20 @@ class Writer:
         self.lines.append(f"X{name} {' '.join(nets)} {cell}")
 
 
-def trim_bank(sizes, edge):
+def trim_bank(sizes):
+    trim = sizes["trim"]
     writer = Writer()
-    unit = sizes["trim"][f"cap_{edge}"]
-    switch = sizes["trim"]["switch"]
     for bit in range(TRIM_BITS):
-        weight = 2**bit
-        writer.device(f"C{bit}", f"SW{bit}", "NODE", f"SW{bit}", "VSS", NMOS, unit.scaled(weight))
-        writer.device(f"S{bit}", f"SW{bit}", f"TRIM{bit}", "VSS", "VSS", NMOS, switch.scaled(weight))
+        # NMOS capacitor, its diffusion pulled to VSS when the bit is set and held at VDD when not. The
+        # hold scales with the bit too: a hold of one size lets a large bit's diffusion follow the node.
+        writer.device(f"CN{bit}", f"SN{bit}", "NODE", f"SN{bit}", "VSS", NMOS, trim["ncap"].bit(bit))
+        writer.device(f"SN{bit}", f"SN{bit}", f"TRIM{bit}", "VSS", "VSS", NMOS, trim["nswitch"].bit(bit))
+        writer.device(f"HN{bit}", f"SN{bit}", f"TRIM{bit}", "VDD", "VDD", PMOS, trim["nhold"].bit(bit))
+
+        # PMOS capacitor, the mirror image on TRIMB
+        writer.device(f"CP{bit}", f"SP{bit}", "NODE", f"SP{bit}", "VDD", PMOS, trim["pcap"].bit(bit))
+        writer.device(f"SP{bit}", f"SP{bit}", f"TRIMB{bit}", "VDD", "VDD", PMOS, trim["pswitch"].bit(bit))
+        writer.device(f"HP{bit}", f"SP{bit}", f"TRIMB{bit}", "VSS", "VSS", NMOS, trim["phold"].bit(bit))
     return writer.lines
 
 
@@ -64,17 +69,17 @@ def stage(sizes, edge):
     writer.inverter("DUMS", "SIN", "DUMS", sizes["stop"])
     writer.inverter("DUMT", "TIN", "DUMT", sizes["start"])
 
-    # Tap buffers, so that every tap rises
+    # Tap buffers, so that every tap rises; they also drive the arbiter
     if edge == "fall":
         writer.inverter("TAPS", "SIN", "TAPS", sizes["tap"])
         writer.inverter("TAPT", "TIN", "TAPT", sizes["tap"])
     else:
         writer.inverter("TAPS1", "SIN", "TAPSB", sizes["tap"])
-        writer.inverter("TAPS2", "TAPSB", "TAPS", sizes["tap"])
+        writer.inverter("TAPS2", "TAPSB", "TAPS", sizes["relay"])
         writer.inverter("TAPT1", "TIN", "TAPTB", sizes["tap"])
-        writer.inverter("TAPT2", "TAPTB", "TAPT", sizes["tap"])
+        writer.inverter("TAPT2", "TAPTB", "TAPT", sizes["relay"])
 
-    writer.instance("TRIM", ["SIN", *TRIM_PORTS.split(), "VSS"], f"trim_{edge}")
+    writer.instance("TRIM", ["SIN", *TRIM_PORTS.split(), *TRIMB_PORTS.split(), "VDD", "VSS"], "trim")
     return writer.lines
 
 
@@ -96,38 +101,11 @@ def arbiter_nand(sizes):
     return writer.lines
 
 
-def arbiter_nor(sizes):
-    gate = sizes["nor"]
-    writer = Writer()
-
-    # Cross-coupled NOR latch, idle with both inputs high
-    # The feedback PMOS sits on the supply side, so that the series node is held at VDD
-    # while idle instead of floating, and the request PMOS switches next to the output.
-    for side, request, other, out in (("1", "A", "O2", "O1"), ("2", "B", "O1", "O2")):
-        writer.device(f"LP{side}B", f"X{side}", other, "VDD", "VDD", PMOS, gate["feedback_pmos"])
-        writer.device(f"LP{side}A", out, request, f"X{side}", "VDD", PMOS, gate["pmos"])
-        writer.device(f"LN{side}A", out, request, "VSS", "VSS", NMOS, gate["nmos"])
-        writer.device(f"LN{side}B", out, other, "VSS", "VSS", NMOS, gate["feedback_nmos"])
-
-    # Filter: a low grant needs its latch node above the other by a threshold
-    for side, own, other, grant in (("1", "O1", "O2", "G1"), ("2", "O2", "O1", "G2")):
-        writer.device(f"FP{side}", grant, own, "VDD", "VDD", PMOS, gate["filter_pmos"])
-        writer.device(f"FN{side}", grant, own, other, "VSS", NMOS, gate["filter_nmos"])
-
-    # Output inverters, so that Q rises when A wins in both flavours
-    for side, grant, out in (("1", "G1", "Q"), ("2", "G2", "QN")):
-        writer.device(f"ON{side}", out, grant, "VSS", "VSS", NMOS, gate["out_nmos"])
-        writer.device(f"OP{side}", out, grant, "VDD", "VDD", PMOS, gate["out_pmos"])
-    return writer.lines
-
-
 BODIES = {
-    "trim_fall": lambda sizes: trim_bank(sizes, "fall"),
-    "trim_rise": lambda sizes: trim_bank(sizes, "rise"),
+    "trim": trim_bank,
     "stage_fall": lambda sizes: stage(sizes, "fall"),
     "stage_rise": lambda sizes: stage(sizes, "rise"),
     "arb_nand": arbiter_nand,
-    "arb_nor": arbiter_nor,
 }
 
 

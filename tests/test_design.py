@@ -34,8 +34,8 @@ def test_garbled_file_fails():
 
 
 def test_truncated_file_fails():
-    cut = GOOD[: GOOD.index("[nor.")]
-    with pytest.raises(design.DesignError, match=r"nor"):
+    cut = GOOD[: GOOD.index("[nand.")]
+    with pytest.raises(design.DesignError, match=r"nand"):
         design.parse(cut)
 
 
@@ -87,3 +87,12 @@ def test_unknown_device_fails():
     text = GOOD + "\n[trim.spare]\nw = 1.0\nl = 0.13\nng = 1\ncount = 1\n"
     with pytest.raises(design.DesignError, match="unknown device spare"):
         design.parse(text)
+
+
+def test_trim_bits_keep_their_fingers_to_two_units():
+    unit = design.Device(0.2, 0.4, 1, 1)
+    shapes = [(unit.bit(bit).w, unit.bit(bit).ng, unit.bit(bit).finger) for bit in range(5)]
+    print("trim bits (w, ng, finger)", shapes)
+    assert [w for w, _, _ in shapes] == pytest.approx([0.2, 0.4, 0.8, 1.6, 3.2])
+    assert [ng for _, ng, _ in shapes] == [1, 1, 2, 4, 8]
+    assert [f for _, _, f in shapes] == pytest.approx([0.2, 0.4, 0.4, 0.4, 0.4])

@@ -68,16 +68,40 @@ def test_stage_loads_each_node_with_the_other_line(sizes):
 
 
 def test_trim_bank_is_binary_weighted(sizes):
-    for edge in ("fall", "rise"):
-        unit = sizes["trim"][f"cap_{edge}"]
-        found = devices(netlist.subckt(f"trim_{edge}", sizes))
-        caps = [v for name, d, g, s, b, model, v in found if g == "NODE"]
+    found = devices(netlist.subckt("trim", sizes))
+    for kind, model in (("ncap", "sg13_lv_nmos"), ("pcap", "sg13_lv_pmos")):
+        unit = sizes["trim"][kind]
+        caps = [v for name, d, g, s, b, m, v in found if g == "NODE" and m == model]
         weights = [width(v) / unit.w for v in caps]
-        print(edge, "capacitor weights", weights)
+        print(kind, "capacitor weights", weights)
         assert weights == pytest.approx([2**bit for bit in range(netlist.TRIM_BITS)] * unit.count)
-        for name, drain, gate, source, bulk, model, values in found:
-            if gate.startswith("TRIM"):
-                assert source == "VSS", "a switch must sit on the ground side"
+
+
+def test_trim_switches_sit_on_their_rails(sizes):
+    found = devices(netlist.subckt("trim", sizes))
+    for name, drain, gate, source, bulk, model, values in found:
+        if gate.startswith("TRIMB"):
+            expected = "VDD" if model == netlist.PMOS else "VSS"
+        elif gate.startswith("TRIM"):
+            expected = "VSS" if model == netlist.NMOS else "VDD"
+        else:
+            continue
+        print(name, gate, model, "source", source)
+        assert source == expected
+
+
+def test_trim_capacitors_see_the_node_and_their_own_switch(sizes):
+    found = devices(netlist.subckt("trim", sizes))
+    for name, drain, gate, source, bulk, model, values in found:
+        if gate != "NODE":
+            continue
+        assert drain == source
+        prefix = "SN" if model == netlist.NMOS else "SP"
+        assert drain.startswith(prefix)
+        driven = [g for n, d, g, s, b, m, v in found if d == drain and g != "NODE"]
+        print(name, drain, "driven by", driven)
+        polarity = "TRIM" if prefix == "SN" else "TRIMB"
+        assert driven == [f"{polarity}{drain[2:]}"] * 2
 
 
 def test_count_repeats_the_instance(tmp_path):
@@ -91,13 +115,22 @@ def test_count_repeats_the_instance(tmp_path):
     assert copies == ["XMSTARTP_0", "XMSTARTP_1", "XMSTARTP_2"]
 
 
-def test_arbiters_are_symmetric(sizes):
-    for cell in ("arb_nand", "arb_nor"):
-        found = devices(netlist.subckt(cell, sizes))
-        on_a = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "A")
-        on_b = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "B")
-        print(cell, "A gates", on_a, "B gates", on_b)
-        assert on_a and on_a == on_b
+def test_arbiter_is_symmetric(sizes):
+    found = devices(netlist.subckt("arb_nand", sizes))
+    on_a = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "A")
+    on_b = sorted((model, width(v)) for name, d, g, s, b, model, v in found if g == "B")
+    print("A gates", on_a, "B gates", on_b)
+    assert on_a and on_a == on_b
+
+
+def test_taps_drive_from_their_own_sections(sizes):
+    fall = devices(netlist.subckt("stage_fall", sizes))
+    rise = devices(netlist.subckt("stage_rise", sizes))
+    first = sizes["tap"]["nmos"].w
+    second = sizes["relay"]["nmos"].w
+    assert [width(v) for n, d, g, s, b, m, v in fall if n == "XMTAPSN"] == [first]
+    assert [width(v) for n, d, g, s, b, m, v in rise if n == "XMTAPS1N"] == [first]
+    assert [width(v) for n, d, g, s, b, m, v in rise if n == "XMTAPS2N"] == [second]
 
 
 def test_missing_design_writes_nothing(tmp_path, capsys):

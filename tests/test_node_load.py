@@ -26,8 +26,6 @@ def hand_load(sizes):
         (sizes["stop"]["pmos"], COX_PMOS_FF_UM2),
         (sizes["tap"]["nmos"], COX_NMOS_FF_UM2),
         (sizes["tap"]["pmos"], COX_PMOS_FF_UM2),
-        (sizes["nor"]["nmos"], COX_NMOS_FF_UM2),
-        (sizes["nor"]["pmos"], COX_PMOS_FF_UM2),
     ]
     return sum(device.w * device.l * device.count * cox for device, cox in gates)
 

@@ -29,6 +29,7 @@ BAR = METAL1_WIDTH
 PAD_WIDTH = VIA + 2 * VIA_ENDCAP
 CONTACT_HEIGHT = 0.35
 POLY_PAD = CONT + 2 * POLY_ENCLOSE_CONT
+POLY_TO_ACTIV = 0.07
 PSD_ENCLOSE = 0.18
 PSD_BEYOND = 0.3
 
@@ -156,15 +157,6 @@ def nand_half(gate, request, own, other, cross, grant):
     ]
 
 
-def nor_half(gate, request, own, other, cross, grant, out):
-    return [
-        Column(grant, Part(gate["out_nmos"], "VSS", out), Part(gate["out_pmos"], "VDD", out)),
-        Column(request, Part(gate["nmos"], "VSS", own), Part(gate["pmos"], cross, own)),
-        Column(other, Part(gate["feedback_nmos"], "VSS", own), Part(gate["feedback_pmos"], "VDD", cross)),
-        Column(own, Part(gate["filter_nmos"], other, grant), Part(gate["filter_pmos"], "VDD", grant)),
-    ]
-
-
 @dataclass(frozen=True)
 class Flavour:
     """Columns of both halves and the channel rows from the bottom up.
@@ -180,12 +172,11 @@ class Flavour:
 
 
 # Ports run on the side of the channel that the latch nodes do not cross, and the latch nodes swap rows at the
-# axis so that both halves see the same neighbours. The channel is kept short, because every gate crosses it on
-# poly and every latch-node strap crosses it on Metal1. Empty rows beside the inputs keep down the load that the
-# arbiter adds to the line nodes, and shields keep the outputs off the inputs and the latch nodes. The two
-# latch-node rows stay one row apart, because their mutual capacitance slows the latch, and the stack nodes sit
-# next to the devices that they join. The NOR grants run outside the latch rows, beside the part of the row that
-# holds the other half's latch node, because a grant falls as its own latch node rises.
+# axis so that both halves see the same neighbours. The channel is kept short, because every gate crosses it on a
+# Metal1 strap or single-finger poly and every latch-node strap on Metal1. Empty rows beside the inputs keep down
+# the load that the arbiter adds to the line nodes, and shields keep the outputs off the inputs and the latch
+# nodes. The two latch-node rows stay one row apart, because their mutual capacitance slows the latch, and the
+# stack nodes sit next to the devices that they join.
 PORT_ROWS = (("VSS",), (), ("A",), (), ("B",), (), ("VSS",), ("Q",), ("QN",), ("VSS",))
 FLAVOURS = {
     "arb_nand": Flavour(
@@ -197,18 +188,8 @@ FLAVOURS = {
         (("X1", "X2"), *PORT_ROWS, ("O2<", "O1>"), (), ("O1<", "O2>")),
         (("O1", "O2"),),
     ),
-    "arb_nor": Flavour(
-        "nor",
-        lambda gate: (
-            nor_half(gate, "A", "O1", "O2", "X1", "G1", "Q"),
-            nor_half(gate, "B", "O2", "O1", "X2", "G2", "QN"),
-        ),
-        (("O1<", "O2>"), (), ("O2<", "O1>"), ("G1", "G2"), *PORT_ROWS, ("X1", "X2")),
-        (("O1", "O2"),),
-    ),
 }
 LEFT_PORTS = ("A", "B")
-RIGHT_PORTS = ("Q", "QN")
 SHIELD = "VSS"
 
 
@@ -338,19 +319,38 @@ class Half:
         self.box("metal1", strip[0], start, strip[1], channel.y(net, self.x(centre(strip))))
 
     def _gate(self, column, nmos, pmos, contact, channel):
+        """Feed a column's gates from the contact lane, where a pad meets the gate's channel row.
+
+        Extraction gives poly no resistance, and a poly column across the channel fed the far row through about
+        350 Ohm, so multi-finger columns are contacted beside both rows and joined on a Metal1 strap in the lane.
+        Single-finger columns keep their poly column: their gates are small, and a strap would run beside their
+        drain verticals across the whole channel and load the latch nodes.
+        """
         x = self.x(contact)
-        track = channel.y(column.gate, x)
         half = POLY_PAD / 2
-        fingers = nmos.gates() + pmos.gates()
-        self.box("gatpoly", min(left for left, _ in fingers), track - half, contact + half, track + half)
-        for left, right in nmos.gates():
-            self.box("gatpoly", left, NMOS_Y + nmos.outline.height, right, track)
+        nmos_top = NMOS_Y + nmos.outline.height
         pmos_bottom = channel.plan.pmos_top - pmos.outline.height
-        for left, right in pmos.gates():
-            self.box("gatpoly", left, track, right, pmos_bottom)
-        self.canvas.poly_contact(x, track)
+        track = channel.y(column.gate, x)
         pad = (PAD_WIDTH / 2, CONTACT_HEIGHT / 2)
         self.canvas.box("metal1", x - pad[0], track - pad[1], x + pad[0], track + pad[1])
+
+        # Run single fingers on poly to a bar at the gate's row
+        if nmos.part.device.ng == 1 and pmos.part.device.ng == 1:
+            fingers = nmos.gates() + pmos.gates()
+            for left, right in fingers:
+                self.box("gatpoly", left, nmos_top, right, pmos_bottom)
+            self.box("gatpoly", min(left for left, _ in fingers), track - half, contact + half, track + half)
+            self.canvas.poly_contact(x, track)
+            return
+
+        # Join each row's fingers on a poly bar, contacted in the lane, and join the contacts on the strap
+        ends = []
+        for placed, edge, outward in ((nmos, nmos_top, 1), (pmos, pmos_bottom, -1)):
+            y = edge + outward * (POLY_TO_ACTIV + half)
+            self.box("gatpoly", min(left for left, _ in placed.gates()), y - half, contact + half, y + half)
+            self.canvas.poly_contact(x, y)
+            ends.append(y)
+        self.canvas.box("metal1", x - BAR / 2, ends[0], x + BAR / 2, ends[1])
 
 
 class Channel:
@@ -386,11 +386,12 @@ class Channel:
             reach[key] = (min(low, pin.x), max(high, pin.x))
         found = {key: (low - PAD_WIDTH / 2, high + PAD_WIDTH / 2) for key, (low, high) in reach.items()}
 
-        # Ports span the cell as far as the straps, so that each crosses the mirror image of the other's wiring
+        # Inputs span the cell as far as the straps, so that each crosses the mirror image of the other's wiring.
+        # Each output leaves on its own half's edge, which keeps both short and alike.
         for net in LEFT_PORTS:
             found[net] = (0.0, self.width - STRAP_X + PAD_WIDTH / 2)
-        for net in RIGHT_PORTS:
-            found[net] = (STRAP_X - PAD_WIDTH / 2, self.width)
+        found["Q"] = (0.0, found["Q"][1])
+        found["QN"] = (found["QN"][0], self.width)
 
         # Twisted parts reach the crossover
         half_jog = METAL2_WIDTH / 2
@@ -499,7 +500,7 @@ def draw(layout, name, sizes):
     first.draw(plan, channel)
     second.draw(plan, channel)
     channel.draw(canvas, plan)
-    frame(canvas, plan, width)
+    frame(canvas, plan, 0, width)
 
     # Join the pSD of the PMOS row, to avoid narrow gaps between columns
     inset = min(pmos.origins[0] for _, _, pmos, _ in first.placed) - PSD_ENCLOSE
@@ -508,8 +509,8 @@ def draw(layout, name, sizes):
     # Label ports
     for net in LEFT_PORTS:
         canvas.label("metal2", net, 0.1, channel.y(net, 0))
-    for net in RIGHT_PORTS:
-        canvas.label("metal2", net, width - 0.1, channel.y(net, width))
+    canvas.label("metal2", "Q", 0.1, channel.y("Q", 0))
+    canvas.label("metal2", "QN", width - 0.1, channel.y("QN", width))
     canvas.label("metal1", "VSS", width / 2, RAIL / 2)
     canvas.label("metal1", "VDD", width / 2, plan.vdd_bottom + RAIL / 2)
     return canvas.cell

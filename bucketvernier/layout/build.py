@@ -12,12 +12,10 @@ from bucketvernier.layout.draw import Canvas  # noqa: E402
 
 # Cell name to generator module
 GENERATORS = {
-    "trim_fall": "bucketvernier.layout.trim",
-    "trim_rise": "bucketvernier.layout.trim",
+    "trim": "bucketvernier.layout.trim",
     "stage_fall": "bucketvernier.layout.stage",
     "stage_rise": "bucketvernier.layout.stage",
     "arb_nand": "bucketvernier.layout.arbiter",
-    "arb_nor": "bucketvernier.layout.arbiter",
 }
 
 

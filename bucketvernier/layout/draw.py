@@ -130,17 +130,20 @@ class Canvas:
         height = snap_up(max(height, METAL1_WIDTH, METAL1_AREA / width))
         self.box("metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def via1(self, x, y):
-        half = VIA / 2
-        self.box("via1", x - half, y - half, x + half, y + half)
-        self.box("metal1", x - half - VIA_ENDCAP, y - half - 0.01, x + half + VIA_ENDCAP, y + half + 0.01)
-        self.box("metal2", x - half - VIA_ENDCAP, y - half - 0.005, x + half + VIA_ENDCAP, y + half + 0.005)
+    def via1(self, x, y, lower="x", upper="x"):
+        """Via1 with Metal1 and Metal2 pads, each with its endcaps along the axis named."""
+        self._via("via1", x, y, ("metal1", lower, 0.01), ("metal2", upper, 0.005))
 
-    def via2(self, x, y):
+    def via2(self, x, y, lower="x", upper="x"):
+        self._via("via2", x, y, ("metal2", lower, 0.005), ("metal3", upper, 0.005))
+
+    def _via(self, cut, x, y, *pads):
         half = VIA / 2
-        self.box("via2", x - half, y - half, x + half, y + half)
-        self.box("metal2", x - half - VIA_ENDCAP, y - half - 0.005, x + half + VIA_ENDCAP, y + half + 0.005)
-        self.box("metal3", x - half - VIA_ENDCAP, y - half - 0.005, x + half + VIA_ENDCAP, y + half + 0.005)
+        self.box(cut, x - half, y - half, x + half, y + half)
+        for layer, axis, enclosure in pads:
+            along, across = half + VIA_ENDCAP, half + enclosure
+            reach = (along, across) if axis == "x" else (across, along)
+            self.box(layer, x - reach[0], y - reach[1], x + reach[0], y + reach[1])
 
     def ptap(self, x, y, w=0.5, l=0.5):
         cell = self.pcell("ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
@@ -155,7 +158,9 @@ class Canvas:
         for index in range(count):
             left = start + index * 0.34
             self.box("cont", left, y + 0.07, left + CONT, y + 0.23)
-        self.box("metal1", x, y + 0.02, x + length, y + 0.28)
+
+        # Keep the Metal1 to the contacts' height, so that it clears wiring under the rail
+        self.box("metal1", x, y + 0.07, x + length, y + 0.23)
 
     def pin(self, layer, text, x1, y1, x2, y2):
         """A labelled port shape on metal in this cell."""

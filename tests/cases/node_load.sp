@@ -6,8 +6,8 @@ Vss vss 0 0
 
 * Load replica of one falling START node, trim at code 0
 Vramp ramp 0 pwl(0 {vdd} 50p {vdd} 80p 0)
-XL ramp vdd lsout ltout vss vss vss vss vss ltaps ltapt vdd vss stage_fall
-XLA ramp vdd lq lqn vdd vss arb_nor
+XL ramp vdd lsout ltout vss vss vss vss vss vdd vdd vdd vdd vdd ltaps ltapt vdd vss stage_fall
+XLA ltaps ltapt lq lqn vdd vss arb_nand
 
 * Reference capacitor through the same lines
 Vref ref 0 pwl(0 {vdd} 50p {vdd} 80p 0)

@@ -1,6 +1,6 @@
 # bucketvernier
 
-bucketvernier is a vernier time-to-digital converter (TDC) for the ADPLL front end of an IHP SG13G2 shuttle tile, with the Python tools that size and draw it. The first block is a 5-bit coarse vernier TDC. START enters a slow line and STOP a fast line of 31 inverting stages, and an arbiter on every node decides which edge arrived first, so the outputs form a thermometer code of the input interval. A 5-bit trim of switched MOS capacitors on the START nodes holds the step near 10.5 ps at every corner.
+bucketvernier is a vernier time-to-digital converter (TDC) for the ADPLL front end of an IHP SG13G2 shuttle tile, with the Python tools that size and draw it. The first block is a 5-bit coarse vernier TDC. START enters a slow line and STOP a fast line of 31 inverting stages, and an arbiter on every node decides which edge arrived first, so the outputs form a thermometer code of the input interval. A 5-bit trim of switched MOS capacitor pairs on the START nodes holds the step near 10.5 ps at every corner.
 
 Every device is an SG13G2 low-voltage transistor (`sg13_lv_nmos`, `sg13_lv_pmos`) at 1.2 V. The layouts are drawn by klayout.db scripts from the kit's SG13_dev PCells.
 
@@ -12,7 +12,7 @@ You build every schematic and layout into build/ from source with:
 make
 ```
 
-You run the unit tests, the build and `signoff run` on each configuration with:
+You run the unit tests, the build, the poly resistance check and `signoff run` on each configuration with:
 
 ```
 make test
@@ -36,15 +36,17 @@ Only a last line of SIGNOFF PASS from `signoff run` means a configuration is sig
 
 Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (Magic extraction and Netgen comparison), not the kit's KLayout LVS deck. The flow's `make lvs` is not used.
 
+Magic's IHP extraction gives gate poly no resistance, so no simulated figure sees it. `make polyres` stands in for the trim capacitors, whose gates hang on the START node: it reads build/gds/trim.gds and fails when the RC of the poly wired to NODE exceeds 1% of the smallest calibrated step (0.1025 ps). You can point the same check at any cell, for example `python3 -m bucketvernier.polyres build/gds/arb_nand.gds arb_nand --limit-ps 1`.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bucketvernier/ | the Python package: design file reader, schematic writer, layout generators |
+| bucketvernier/ | the Python package: design file reader, schematic writer, layout generators, calibration search, bench figures, poly resistance check |
 | design/ | the design file, which holds every device size |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | signoff configurations, the copied specification, and pending |
-| tests/ | unit tests, with tests/cases for inputs that the project writes and tests/fixtures for files taken from elsewhere |
+| tests/ | unit tests, with tests/cases for inputs that the project writes, tests/fixtures for files taken from elsewhere, and tests/faults for the planted faults of signoff's [[fault]] entries |
 | doc/ | user guides and the design review |
 
 ## Design file
@@ -62,7 +64,7 @@ signoff sim signoff/coarse_tdc.toml arbiter --corner ss --out build/sim_arbiter_
 signoff run signoff/coarse_tdc.toml --only drc,lvs,pex
 ```
 
-Give each `signoff sim` that runs beside another its own `--out` folder. doc/coarse_tdc.md describes the cells and their benches, and doc/first_sizing.md how the present device sizes were chosen against the extracted cells.
+Give each `signoff sim` that runs beside another its own `--out` folder. doc/coarse_tdc.md describes the cells, their benches and how the present sizes were chosen.
 
 ## CI time
 
