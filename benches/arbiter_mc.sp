@@ -1,7 +1,7 @@
 * Arbiter offsets for Monte Carlo
 
 * Trim code calibrated at nominal tt by the stage bench, which checks that the two agree
-.param code=15
+.param code=14
 .param tfirst = 20p
 .param tedge = 30p
 .param period = 20n

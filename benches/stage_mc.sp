@@ -1,7 +1,7 @@
 * Vernier stage Monte Carlo bench
 
 * Trim code calibrated at nominal tt by the stage bench, which checks that the two agree
-.param code=15 dstop=250p edge=30p
+.param code=14 dstop=250p edge=30p
 
 * Short line, START node k loaded by stage k+1; the measured nodes 3 and 4 carry their arbiters
 .subckt shortline S0 T0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS

@@ -16,6 +16,7 @@ CONTACT_TO_DRAIN = 0.33
 VIA_HALF = VIA / 2 + 0.05
 OUT_FROM_CONTACT = 0.5
 LINE_HALF = 0.1
+NODE_STEP = 0.45
 FIRST_X = 0.3
 EDGE_MARGIN = 0.3
 METAL2_SPACE = 0.21
@@ -56,6 +57,7 @@ class Slot:
     out_x: float = 0.0
     end: float = 0.0
     bridged: bool = False
+    rung: float = 0.0
 
 
 def slots(sizes, edge):
@@ -241,6 +243,7 @@ def _columns(canvas, row, slot, lower, upper, levels):
 
     # Join the bars with one Metal3 rung at the last NMOS drain nearest a PMOS drain
     rung = min(reversed(bars["nmos"]), key=lambda x: min(abs(x - other) for other in bars["pmos"]))
+    slot.rung = rung
     for bar, end in levels.values():
         _stub(canvas, rung, bar, end)
     ends = sorted(end for _, end in levels.values())
@@ -257,6 +260,17 @@ def _columns(canvas, row, slot, lower, upper, levels):
         bar = levels[side][0]
         canvas.box("metal2", min(xs) - VIA_HALF, bar - LINE_HALF, max(xs) + VIA_HALF, bar + LINE_HALF)
     return "metal2", min(bars["pmos"]), levels["pmos"][0]
+
+
+def _link(canvas, driver, follower, gate_y):
+    """Take a columned inverter's output from its Metal3 rung along the gate row to the next one's gate bus."""
+    if follower.bridged or follower.x < driver.right:
+        raise RuntimeError(f"stage: {driver.name} can feed only a columned inverter to its right, not {follower.name}")
+    drop = follower.contact_x + NODE_STEP
+    canvas.box("metal3", driver.rung - LINE_HALF, gate_y - LINE_HALF, drop + VIA_HALF, gate_y + LINE_HALF)
+    canvas.via2(drop, gate_y)
+    canvas.box("metal2", follower.contact_x - VIA_HALF, gate_y - LINE_HALF, drop + VIA_HALF, gate_y + LINE_HALF)
+    canvas.via1(follower.contact_x, gate_y)
 
 
 def _line_stub(canvas, x, gate_y, line_y):
@@ -299,10 +313,11 @@ def draw(layout, name, sizes):
         by_net[slot.source].append(slot)
     for slot in placed:
         for follower in by_net.get(slot.sink, []):
-            if not slot.bridged:
-                raise RuntimeError(f"stage: {slot.name} has no output in the gate row to feed {follower.name}")
-            first = slot.contact_x + CONTACT_TO_DRAIN
-            canvas.box("metal1", first, gate_y - BAR_HALF, follower.contact_x, gate_y + BAR_HALF)
+            if slot.bridged:
+                first = slot.contact_x + CONTACT_TO_DRAIN
+                canvas.box("metal1", first, gate_y - BAR_HALF, follower.contact_x, gate_y + BAR_HALF)
+            else:
+                _link(canvas, slot, follower, gate_y)
 
     # Run line tracks, START under the gate row and STOP over it, from where they leave Metal3
     line_y = {"SIN": row.start_y, "TIN": row.stop_y}
