@@ -44,15 +44,28 @@ XA6 ps6 pt6 q6 qn6 vdd vss arb_nand
 set num_threads=1
 tran 1p 3n 0 5p
 
-* Read every arbiter once STOP has passed the line, and again at the end
+* Read every arbiter five stage delays after STOP reaches node 6, before STOP's falling edge can reach
+* the nodes where it won, and again at the end
 let half = 0.5*v(vdd)[0]
+let ts1 = -1
+let ts6 = -1
+let tt6 = -1
+meas tran ts1 when v(s1)=$&half cross=1 > meas.log
+meas tran ts6 when v(s6)=$&half cross=1 > meas.log
+meas tran tt6 when v(t6)=$&half cross=1 > meas.log
+let capture = tt6 + (ts6 - ts1)
+let edges = (ts1 gt 0) and (ts6 gt 0) and (tt6 gt 0)
+if edges eq 0
+  let capture = 1.5e-9
+  echo "dco_hold: no edge reached node 6, so the word is read at 1.5 ns"
+end
 let ones = 0
 let zeros = 0
 let held = 1
 let decided_all = 1
 foreach node 1 2 3 4 5 6
-  meas tran qcap find v(q$node) at=550p > meas.log
-  meas tran qncap find v(qn$node) at=550p > meas.log
+  meas tran qcap find v(q$node) at=$&capture > meas.log
+  meas tran qncap find v(qn$node) at=$&capture > meas.log
   meas tran qend find v(q$node) at=2.9n > meas.log
   meas tran qnend find v(qn$node) at=2.9n > meas.log
 
@@ -79,8 +92,10 @@ if (ones eq 0) or (zeros eq 0)
   let decided_all = 0
   echo "dco_hold: the word has $&ones ones and $&zeros zeros, so no crossing was seen"
 end
-let word_decided = decided_all
+let word_decided = decided_all*edges
 let word_hold = held
+let capture_ps = 1e12*capture
+print capture_ps
 print word_decided
 print word_hold
 .endc

@@ -1,9 +1,9 @@
 # Arbiter bench figures
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from .benchpost import FigureError, run
 
 FIELD = re.compile(r"(\w+)=(\S+)")
 # Node 3 falls and node 4 rises in the bench's line
@@ -11,10 +11,6 @@ NODES = {"3": "fall", "4": "rise"}
 
 # An arbiter left undecided at capture in fewer than one conversion in 10^9
 FAILURE_RATE = 1e-9
-
-
-class FigureError(ValueError):
-    pass
 
 
 def parse(text):
@@ -75,19 +71,7 @@ def figures(decisions, step):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "arbiter.dat"
-    try:
-        if not path.is_file():
-            raise FigureError(f"{path} is missing")
-        found = figures(*parse(path.read_text()))
-    except FigureError as error:
-        print(f"arbiter figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(argv, "arbiter.dat", lambda text: figures(*parse(text)), "arbiter figures")
 
 
 if __name__ == "__main__":

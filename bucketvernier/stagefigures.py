@@ -5,16 +5,13 @@ import sys
 from pathlib import Path
 
 from . import calibration
+from .benchpost import FigureError, run
 
 FIELD = re.compile(r"(\w+)=(\S+)")
 CODE_PARAM = re.compile(r"^\.param\s+code\s*=\s*(\d+)\b", re.M)
 MC_DECKS = ("benches/stage_mc.sp", "benches/arbiter_mc.sp")
 CODE_KEYS = ("code", "fall", "rise", "delay", "lead3", "lead4")
 LEAD1_KEYS = ("node", "fall", "rise", "lead")
-
-
-class FigureError(ValueError):
-    pass
 
 
 def _numbers(line, keys, number):
@@ -107,27 +104,23 @@ def mc_codes(root):
     return found
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "steps.dat"
+def corner_figures(text):
     try:
-        if not path.is_file():
-            raise FigureError(f"{path} is missing")
-        found = figures(*parse(path.read_text()))
+        found = figures(*parse(text))
+    except calibration.CalibrationError as error:
+        raise FigureError(str(error)) from None
 
-        # The Monte Carlo samples run at the code calibrated at nominal tt
-        if os.environ.get("SIGNOFF_CORNER") == "tt":
-            codes = mc_codes(Path.cwd())
-            for name, code in codes.items():
-                print(f"stage figures: {name} runs at code {code}, tt calibrates to {found['trim_code_cal']}")
-            found["mc_code_matches"] = int(all(code == found["trim_code_cal"] for code in codes.values()))
-    except (FigureError, calibration.CalibrationError) as error:
-        print(f"stage figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # The Monte Carlo samples run at the code calibrated at nominal tt
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        codes = mc_codes(Path.cwd())
+        for name, code in codes.items():
+            print(f"stage figures: {name} runs at code {code}, tt calibrates to {found['trim_code_cal']}")
+        found["mc_code_matches"] = int(all(code == found["trim_code_cal"] for code in codes.values()))
+    return found
+
+
+def main(argv=None):
+    return run(argv, "steps.dat", corner_figures, "stage figures")
 
 
 if __name__ == "__main__":
