@@ -68,4 +68,4 @@ Give each `signoff sim` that runs beside another its own `--out` folder. doc/coa
 
 ## CI time
 
-A whole `signoff run signoff/coarse_tdc.toml` runs the stage, arbiter and dco_hold benches at three corners and 30 mismatch samples of stage_mc and arbiter_mc. CI prints the CPU-minutes of each run. The 31-stage block's linearity bench with its 40-sample Monte Carlo is not built yet, and it will need far more than the present run (see doc/coarse_tdc.md).
+A whole `signoff run signoff/coarse_tdc.toml` runs the stage, arbiter and dco_hold benches at three corners, 30 mismatch samples each of stage_mc and arbiter_mc, and the two planted faults, which rerun the arbiter and dco_hold benches. CI prints the CPU-minutes of each run. The run is far over the project's budget of 100 CPU-minutes for all of CI (doc/coarse_tdc.md, section Simulation time, gives the split), so on a machine with two cores it would not end within 60 minutes. Bringing it down is the next piece of work, before the 31-stage block adds its own linearity benches.
