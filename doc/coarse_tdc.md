@@ -67,7 +67,7 @@ Each deck writes its raw measurements to a file in its run folder, and a Python 
 
 The sizes in design/coarse_tdc.toml were set by hand against the extracted cells, in schematic probes first and then in `signoff sim` runs of the stage and arbiter benches at the three corners. The sizing tool, when it comes, will take this over.
 
-- The line inverters keep two parallel instances, because the kit draws a 2 nm length offset for each instance that does not shrink with width. START is 8% to 12% wider than STOP, because the START node also carries the trim bank's wiring (about 6 fF more than the STOP node) and the bank's capacitors when their bits are clear.
+- The line inverters keep two parallel instances, because the kit draws a 2 nm length offset for each instance that does not shrink with width. START's NMOS is 10% and its PMOS 6.5% wider than STOP's (4.4 um against 4.0 um, 8.52 um against 8.0 um), because the START node also carries the trim bank's wiring (about 6 fF more than the STOP node) and the bank's capacitors when their bits are clear.
 - The step at code 0 grows faster than the stage delay from ff to ss (a ratio of 2.6 against 2.4), while a trim code grows slower (2.0). The trim unit is therefore as large as the 0.55 ps limit on an ss code allows, and START's strength splits the rest between the two ends of the band: code 2 at ss and code 29 at ff must both lie outside the 10.25 ps to 10.8 ps band.
 - The PMOS capacitor is 10% wider than the NMOS one, so that the falling and rising steps agree.
 - The tap and relay inverters are minimum length with four fingers each (4.2 um and 4.4 um for the tap, 2.0 um and 5.0 um for the relay). A slow edge into the latch makes the latch's own mismatch count for more, so they are sized to drive the arbiter's 5.5 um of input gate with a sharp edge, and their fingers average the length offset. The tap's NMOS and PMOS are nearly equal: a tap with twice the PMOS width put the rising-node offset 1.1 ps above the falling-node one at tt, against 0.4 ps now.
@@ -94,7 +94,7 @@ The figures below come from the extracted cells in the `signoff run signoff/coar
 | shortest pulse that crosses 31 stages | | 231.6 ps | | stretch, 300 ps or less |
 | every tap rises | 1 | 1 | 1 | 1 |
 
-The lead of one step was set from the lead that the first run measured, so the runs landed at 0.93, 0.87 and 0.97 steps.
+The bench sets the lead of one step by moving STOP's launch by the lead that a first transient at the calibrated code measured. The line delays shift with the lead, so the transients landed at 0.93, 0.87 and 0.97 steps at tt, ss and ff.
 
 | arbiter figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ Both arbiter sigmas sit within 3% of their limit, and a sigma from 30 samples is
 
 ## Simulation time
 
-The same CI run took 222.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml` (37.7 minutes wall on 8 cores, for the whole of .ci/run). Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples. The parts add up to 222.6 minutes.
+The same CI run took 222.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml` (37.7 minutes wall on 8 cores, for the whole of .ci/run). Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples. The parts add up to 223.0 minutes.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
@@ -136,7 +136,7 @@ The same CI run took 222.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml` 
 | dco_hold | tt, ss, ff | 1.1 |
 | stage_mc | 30 samples at tt | 9.7 |
 | arbiter_mc | 30 samples at tt | 107.7 |
-| fault stuck_latch | arbiter at tt, ss, ff | about 37 |
-| fault dead_line | dco_hold at tt, ss, ff | about 1 |
+| fault stuck_latch | arbiter at tt, ss, ff | 37.5 |
+| fault dead_line | dco_hold at tt, ss, ff | 0.9 |
 
-Every transient uses a largest time step of 2 ps, with `.options klu`. The plan's budget (Budgets section of the architecture) gives the cell benches 30 CPU-minutes, so this run is more than seven times over it, and on a machine with two cores it would not end within 60 minutes. The floorplan and bench cost issue takes this on.
+Every run uses `.options klu`. The transients that time line crossings (the stage bench's code sweep and lead runs, stage_mc, and the offset search runs of arbiter and arbiter_mc) use a largest time step of 2 ps, as does the arbiter bench's pulse-train hold check. The rest use a larger one: 10 ps for the first transient of arbiter and arbiter_mc, which only centres the offset bracket, 5 ps for dco_hold and for the stage bench's pulse search, and 500 ps for the two hold checks at 10 MS/s. The node-load transient leaves the step to ngspice (1 ps there). The plan's budget (Budgets section of the architecture) gives the cell benches 30 CPU-minutes, so this run is more than seven times over it, and on a machine with two cores it would not end within 60 minutes. The floorplan and bench cost issue takes this on.
