@@ -9,23 +9,20 @@
 .param d_3 = 0 e_3 = 0 d_4 = 0 e_4 = 0
 .param c0 = 0 c1 = 0 c2 = 0 c3 = 0 c4 = 0
 
-* Lines read at falling node 3 and rising node 4; only the node read carries an arbiter, because
-* every other arbiter sits behind its taps and does not load the line
+* Line pieces read at falling node 3 and rising node 4, each entered at node 2, so that one or two stages
+* shape the edge into the node read. Only that node's stage carries an arbiter, because every other
+* arbiter sits behind its taps and does not load the line. The rising piece runs one stage past its
+* arbiter, so that nodes 3 to 5 can time the calibration.
 .subckt line3 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
-X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
-X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
-X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
+X3 SIN TIN S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
 X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
-X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
 XA3 PS3 PT3 Q QN VDD VSS arb_nand
 CQ Q VSS 2f
 CQN QN VSS 2f
 .ends
 
 .subckt line4 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
-X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
-X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
-X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
+X3 SIN TIN S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
 X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
 X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
 X6 S5 T5 S6 T6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS5 PT5 VDD VSS stage_fall
@@ -63,9 +60,9 @@ Xl4 start_4 stop_4 q_4 qn_4 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 t
 set num_threads=1
 
 * Declare every value kept across runs
-let span = 15e-12
-let nsteps = 8
-let settle = 1.0e-9
+let span = 8e-12
+let nsteps = 7
+let settle = 0.7e-9
 let step = 0
 let tstop = 0
 let tend = 0
@@ -112,7 +109,7 @@ end
 
 * Calibrate the trim with the block's MSB-first search, START far ahead of STOP
 echo "arbiter bench: calibrating the trim"
-alterparam d_3 = 250p
+alterparam d_4 = 250p
 foreach bit 4 3 2 1 0
   let trial = code + 2^$bit
   let bits = trial
@@ -122,16 +119,14 @@ foreach bit 4 3 2 1 0
     let bits = floor(bits/2)
   end
   reset
-  tran 1p 1.2n 0 2p
+  tran 1p 0.9n 0 2p
   let vsup = v(vdd)[0]
   let lev = 0.5*vsup
-  meas tran ts2 when v(xl3.s2)=$&lev cross=1 >> measures.log
-  meas tran ts3 when v(xl3.s3)=$&lev cross=1 >> measures.log
-  meas tran ts4 when v(xl3.s4)=$&lev cross=1 >> measures.log
-  meas tran tt2 when v(xl3.t2)=$&lev cross=1 >> measures.log
-  meas tran tt3 when v(xl3.t3)=$&lev cross=1 >> measures.log
-  meas tran tt4 when v(xl3.t4)=$&lev cross=1 >> measures.log
-  let mean = 0.5e12*((ts4 - ts2) - (tt4 - tt2))
+  meas tran ts3 when v(xl4.s3)=$&lev cross=1 >> measures.log
+  meas tran ts5 when v(xl4.s5)=$&lev cross=1 >> measures.log
+  meas tran tt3 when v(xl4.t3)=$&lev cross=1 >> measures.log
+  meas tran tt5 when v(xl4.t5)=$&lev cross=1 >> measures.log
+  let mean = 0.5e12*((ts5 - ts3) - (tt5 - tt3))
   if 32*mean le 346
     let code = trial
     let step_cal = mean
@@ -143,12 +138,12 @@ if code = 0
     alterparam c$index = 0
   end
   reset
-  tran 1p 1.2n 0 2p
-  meas tran ts2 when v(xl3.s2)=$&lev cross=1 >> measures.log
-  meas tran ts4 when v(xl3.s4)=$&lev cross=1 >> measures.log
-  meas tran tt2 when v(xl3.t2)=$&lev cross=1 >> measures.log
-  meas tran tt4 when v(xl3.t4)=$&lev cross=1 >> measures.log
-  let step_cal = 0.5e12*((ts4 - ts2) - (tt4 - tt2))
+  tran 1p 0.9n 0 2p
+  meas tran ts3 when v(xl4.s3)=$&lev cross=1 >> measures.log
+  meas tran ts5 when v(xl4.s5)=$&lev cross=1 >> measures.log
+  meas tran tt3 when v(xl4.t3)=$&lev cross=1 >> measures.log
+  meas tran tt5 when v(xl4.t5)=$&lev cross=1 >> measures.log
+  let step_cal = 0.5e12*((ts5 - ts3) - (tt5 - tt3))
   destroy all
 end
 if (code = 0 & 32*step_cal > 346) | code = 31
@@ -162,7 +157,7 @@ foreach index 0 1 2 3 4
   alterparam c$index = $&tmp
   let bits = floor(bits/2)
 end
-alterparam d_3 = 0
+alterparam d_4 = 0
 let trim_code = code
 print trim_code
 echo "arbiter bench: code $&code, step $&step_cal ps"
@@ -291,8 +286,7 @@ foreach shift_ps 1 -1 4 -4
     alterparam d_{$k} = $&tmp
   end
   reset
-  let tmp = tstop + 1e-9
-  tran 1p $&tmp 0 2p
+  tran 1p $&tstop 0 2p
   foreach k 3 4
     if ok_$k = 1
       meas tran ta when v(xl{$k}.s{$k})=$&lev cross=1 >> measures.log
@@ -330,162 +324,5 @@ foreach shift_ps 1 -1 4 -4
 end
 echo "step step=$&step_cal" >> arbiter.dat
 
-* Check hold and reset: 10 MS/s 10 ps and 1 ps either side, then a short train, winners alternating
-foreach mode 1 2 3
-  let spacing = 100e-9
-  let nconv = 2
-  let shift = 10e-12
-  if $mode = 2
-    let shift = 1e-12
-  end
-  if $mode = 3
-    * High and low phases each about as long as the shortest pulse that crosses the line, with margin
-    let spacing = 400e-12
-    if vsup < 1.14
-      let spacing = 600e-12
-    end
-    if vsup > 1.26
-      let spacing = 300e-12
-    end
-    let nconv = 8
-  end
-  echo "arbiter bench: hold check $mode, $&nconv conversions every $&spacing s, $&shift s from the offset"
-  alterparam period = $&spacing
-  foreach k 3 4
-    let tmp = mid_{$k} + shift
-    alterparam d_{$k} = $&tmp
-    let tmp = mid_{$k} - shift
-    alterparam e_{$k} = $&tmp
-  end
-  reset
-  let tmp = 0
-  foreach k 3 4
-    let lead = ta0_$k
-    if mid_$k < 0
-      let lead = ta0_$k - mid_$k
-    end
-    if lead > tmp
-      let tmp = lead
-    end
-  end
-  let tmp = tmp + nconv*spacing + 200e-12
-  if $mode = 3
-    tran 1p $&tmp 0 2p
-  else
-    tran 1p $&tmp 0 500p
-  end
-  foreach k 3 4
-    if ok_$k = 0
-      let check_{$mode}_{$k} = 0
-    end
-    let conv = 1
-    while conv <= nconv & ok_$k = 1
-      * The window of a conversion runs from its tap edges to the next conversion's tap edges
-      let good = 1
-      let edge = 2*conv - 1
-      foreach name pa pb ppa ppb ta tb na nb
-        let $name = -1
-      end
-      meas tran pa when v(xl{$k}.ps{$k})=$&lev rise=$&conv >> measures.log
-      meas tran pb when v(xl{$k}.pt{$k})=$&lev rise=$&conv >> measures.log
-      meas tran ppa when v(xl{$k}.ps{$k})=$&lev fall=$&conv >> measures.log
-      meas tran ppb when v(xl{$k}.pt{$k})=$&lev fall=$&conv >> measures.log
-      meas tran ta when v(xl{$k}.s{$k})=$&lev cross=$&edge >> measures.log
-      meas tran tb when v(xl{$k}.t{$k})=$&lev cross=$&edge >> measures.log
-      if pa < 0 | pb < 0 | ppa < 0 | ppb < 0 | ta < 0 | tb < 0
-        echo "arbiter bench: $k conversion $&conv of check $mode has taps or line nodes that do not swing"
-        let swing_{$mode}_{$k} = 0
-        let good = 0
-        let check_{$mode}_{$k} = 0
-        break
-      end
-      let wstart = pa - 20e-12
-      if pb < pa
-        let wstart = pb - 20e-12
-      end
-      let back = ppa
-      if ppb < ppa
-        let back = ppb
-      end
-      let wend = wstart + spacing
-      if conv < nconv
-        let next = conv + 1
-        meas tran na when v(xl{$k}.ps{$k})=$&lev rise=$&next >> measures.log
-        meas tran nb when v(xl{$k}.pt{$k})=$&lev rise=$&next >> measures.log
-        let wend = na - 20e-12
-        if nb < na
-          let wend = nb - 20e-12
-        end
-        if na < 0 | nb < 0
-          echo "arbiter bench: $k conversion $&next of check $mode never reaches the arbiter"
-          let good = 0
-        end
-      end
-      let skew_{$k} = tb - ta
-      set winner = qn
-      set loser = q
-      if skew_$k > off_$k
-        set winner = q
-        set loser = qn
-      end
-
-      * At 1 ps from the offset either side may win, so the winner is the output that rose
-      if $mode = 2
-        meas tran qearly find v(q_{$k}) at=$&back >> measures.log
-        if qearly > lev
-          set winner = q
-          set loser = qn
-        else
-          set winner = qn
-          set loser = q
-        end
-      end
-      meas tran wstartval find v({$winner}_{$k}) at=$&wstart >> measures.log
-      meas tran wmax max v({$winner}_{$k}) from=$&wstart to=$&back >> measures.log
-      meas tran lmax max v({$loser}_{$k}) from=$&wstart to=$&wend >> measures.log
-      if wstartval > lev
-        echo "arbiter bench: $k conversion $&conv of check $mode starts with its winner high"
-        let good = 0
-      end
-      if wmax < lev
-        echo "arbiter bench: $k conversion $&conv of check $mode has no winner before its inputs return"
-        let good = 0
-      end
-      if lmax > 0.25*vsup
-        echo "arbiter bench: $k conversion $&conv of check $mode raises the losing output"
-        let good = 0
-      end
-      if good = 1
-        meas tran tw when v({$winner}_{$k})=$&lev rise=1 td=$&wstart >> measures.log
-        meas tran wmin min v({$winner}_{$k}) from=$&tw to=$&back >> measures.log
-        meas tran qidle find v(q_{$k}) at=$&wend >> measures.log
-        meas tran qnidle find v(qn_{$k}) at=$&wend >> measures.log
-        if wmin < 0.4*vsup
-          echo "arbiter bench: $k conversion $&conv of check $mode drops the winning output"
-          let good = 0
-        end
-        if qidle > 0.25*vsup | qnidle > 0.25*vsup
-          echo "arbiter bench: $k conversion $&conv of check $mode does not return to idle before the next one"
-          let good = 0
-        end
-      end
-      if good = 0
-        let check_{$mode}_{$k} = 0
-      end
-      let conv = conv + 1
-    end
-  end
-  destroy all
-end
-
-* Print the hold checks over both nodes, unless a line node never swung
-if ok_3 = 1 & ok_4 = 1 & swing_1_3 = 1 & swing_1_4 = 1 & swing_2_3 = 1 & swing_2_4 = 1
-  let holds_10msps = check_1_3 * check_1_4 * check_2_3 * check_2_4
-  print holds_10msps
-end
-if ok_3 = 1 & ok_4 = 1 & swing_3_3 = 1 & swing_3_4 = 1
-  let holds_train = check_3_3 * check_3_4
-  print holds_train
-end
 .endc
 .end

@@ -4,30 +4,23 @@
 .param code=14
 .param tfirst = 20p
 .param tedge = 30p
-.param period = 20n
-.param width = {period/2-tedge}
-.param d_3 = 0 e_3 = 0 d_4 = 0 e_4 = 0
+.param d_3 = 0 d_4 = 0
 
-* Lines read at falling node 3 and rising node 4; only the node read carries an arbiter, because
-* every other arbiter sits behind its taps and does not load the line
+* Line pieces read at falling node 3 and rising node 4: the sources drive the node before, one stage shapes
+* the edge and the next carries the arbiter on its taps. The offset is read as the skew at the node
+* itself, so the stages ahead of it in the full line would only add line mismatch, which the search
+* takes out.
 .subckt line3 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
-X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
-X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
-X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
+X3 SIN TIN S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
 X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
-X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
 XA3 PS3 PT3 Q QN VDD VSS arb_nand
 CQ Q VSS 2f
 CQN QN VSS 2f
 .ends
 
 .subckt line4 SIN TIN Q QN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VDD VSS
-X1 SIN TIN S1 T1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS0 PT0 VDD VSS stage_rise
-X2 S1 T1 S2 T2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS1 PT1 VDD VSS stage_fall
-X3 S2 T2 S3 T3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS2 PT2 VDD VSS stage_rise
-X4 S3 T3 S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
+X4 SIN TIN S4 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS3 PT3 VDD VSS stage_fall
 X5 S4 T4 S5 T5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS4 PT4 VDD VSS stage_rise
-X6 S5 T5 S6 T6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 PS5 PT5 VDD VSS stage_fall
 XA4 PS4 PT4 Q QN VDD VSS arb_nand
 CQ Q VSS 2f
 CQN QN VSS 2f
@@ -46,25 +39,23 @@ Vtrimb2 trimb2 0 {vdd*(1 - (floor(code/4) % 2))}
 Vtrimb3 trimb3 0 {vdd*(1 - (floor(code/8) % 2))}
 Vtrimb4 trimb4 0 {vdd*(1 - (floor(code/16) % 2))}
 
-* Drive the pair read at falling node 3; STOP's second edge in the hold checks is set apart
-Vstart_3 start_3 0 PULSE(0 {vdd} {tfirst+max(0,-d_3)} {tedge} {tedge} {width} {period})
-Vstop_3 stop_3 stop2_3 PULSE(0 {vdd} {tfirst+max(0,d_3)} {tedge} {tedge} {width} {2*period})
-Vstop2_3 stop2_3 0 PULSE(0 {vdd} {tfirst+max(0,-d_3)+period+e_3} {tedge} {tedge} {width} {2*period})
+* Rising edges into node 2 ahead of the falling node 3
+Vstart_3 start_3 0 PWL(0 0 {tfirst+max(0,-d_3)} 0 {tfirst+max(0,-d_3)+tedge} {vdd})
+Vstop_3 stop_3 0 PWL(0 0 {tfirst+max(0,d_3)} 0 {tfirst+max(0,d_3)+tedge} {vdd})
 Xl3 start_3 stop_3 q_3 qn_3 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd 0 line3
 
-* Drive the pair read at rising node 4
-Vstart_4 start_4 0 PULSE(0 {vdd} {tfirst+max(0,-d_4)} {tedge} {tedge} {width} {period})
-Vstop_4 stop_4 stop2_4 PULSE(0 {vdd} {tfirst+max(0,d_4)} {tedge} {tedge} {width} {2*period})
-Vstop2_4 stop2_4 0 PULSE(0 {vdd} {tfirst+max(0,-d_4)+period+e_4} {tedge} {tedge} {width} {2*period})
+* Falling edges into node 3 ahead of the rising node 4
+Vstart_4 start_4 0 PWL(0 {vdd} {tfirst+max(0,-d_4)} {vdd} {tfirst+max(0,-d_4)+tedge} 0)
+Vstop_4 stop_4 0 PWL(0 {vdd} {tfirst+max(0,d_4)} {vdd} {tfirst+max(0,d_4)+tedge} 0)
 Xl4 start_4 stop_4 q_4 qn_4 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd 0 line4
 
 .control
 set num_threads=1
 
 * Declare every value kept across runs
-let span = 15e-12
-let nsteps = 7
-let settle = 0.6e-9
+let span = 10e-12
+let nsteps = 6
+let settle = 0.5e-9
 let step = 0
 let tstop = 0
 let tend = 0
@@ -82,6 +73,8 @@ foreach k 3 4
   let skew_hi_{$k} = 0
   let try_{$k} = 0
   let win_{$k} = 0
+  let moved_lo_{$k} = 0
+  let moved_hi_{$k} = 0
 end
 op
 let vsup = v(vdd)
@@ -89,14 +82,14 @@ let lev = 0.5*vsup
 destroy all
 
 * Read the line skew at zero source delay
-tran 1p 2n 0 10p
+tran 1p 1n 0 10p
 foreach k 3 4
   meas tran amax max v(xl{$k}.s{$k}) >> measures.log
   meas tran amin min v(xl{$k}.s{$k}) >> measures.log
   meas tran bmax max v(xl{$k}.t{$k}) >> measures.log
   meas tran bmin min v(xl{$k}.t{$k}) >> measures.log
   if amax < lev | amin > lev | bmax < lev | bmin > lev
-    echo "arbiter mc: $k line edges do not reach the arbiter in 2 ns"
+    echo "arbiter mc: $k line edges do not reach the arbiter in 1 ns"
     let ok_$k = 0
   else
     meas tran ta when v(xl{$k}.s{$k})=$&lev cross=1 >> measures.log
@@ -130,20 +123,15 @@ foreach k 3 4
   end
 end
 
-* Try both bracket ends, then halve each bracket; an undecided latch fails the search
-let step = -2
+* Halve each bracket from its middle; an undecided latch fails the search, and so does an end that
+* never moves, because the offset then lies outside the bracket
+let step = 0
 while step < nsteps
   if ok_3 = 0 & ok_4 = 0
     break
   end
   foreach k 3 4
     let tmp = 0.5*(lo_{$k} + hi_{$k})
-    if step = -2
-      let tmp = lo_$k
-    end
-    if step = -1
-      let tmp = hi_$k
-    end
     let try_{$k} = tmp
     alterparam d_{$k} = $&tmp
   end
@@ -162,25 +150,25 @@ while step < nsteps
         echo "arbiter mc: $k latch undecided at the end of a search run"
         let ok_$k = 0
       end
-      if step = -2 & win_$k > 0
-        echo "arbiter mc: $k bracket does not hold, START wins at its low end"
-        let ok_$k = 0
-      end
-      if step = -1 & win_$k < 0
-        echo "arbiter mc: $k bracket does not hold, STOP wins at its high end"
-        let ok_$k = 0
-      end
       if win_$k > 0
         let hi_{$k} = try_$k
         let skew_hi_{$k} = skew_$k
+        let moved_hi_{$k} = 1
       else
         let lo_{$k} = try_$k
         let skew_lo_{$k} = skew_$k
+        let moved_lo_{$k} = 1
       end
     end
   end
   destroy all
   let step = step + 1
+end
+foreach k 3 4
+  if moved_lo_$k = 0 | moved_hi_$k = 0
+    echo "arbiter mc: $k bracket does not hold, one end never moved"
+    let ok_$k = 0
+  end
 end
 echo "arbiter mc: search done after $&nsteps halvings"
 

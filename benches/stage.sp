@@ -52,7 +52,8 @@ Cref ref 0 25f
 
 .if (pulse == 1)
 
-* Pulse line of 31 stages and one load stage, STOP held idle
+* Pulse line of 31 stages and one load stage, STOP held idle. The arbiters are left off, because they
+* hang behind the tap buffers and do not load the line nodes
 Vpulse p0 0 pulse(0 {vdd} 100p {edge} {edge} 200p 100n)
 XP0 p0 vss p1 r1 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 paps0 papt0 vdd vss stage_rise
 XP1 p1 r1 p2 r2 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 paps1 papt1 vdd vss stage_fall
@@ -86,43 +87,12 @@ XP28 p28 r28 p29 r29 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 t
 XP29 p29 r29 p30 r30 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 paps29 papt29 vdd vss stage_fall
 XP30 p30 r30 p31 r31 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 paps30 papt30 vdd vss stage_rise
 XP31 p31 r31 p32 r32 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 paps31 papt31 vdd vss stage_fall
-XB1 paps1 papt1 b1 bn1 vdd vss arb_nand
-XB2 paps2 papt2 b2 bn2 vdd vss arb_nand
-XB3 paps3 papt3 b3 bn3 vdd vss arb_nand
-XB4 paps4 papt4 b4 bn4 vdd vss arb_nand
-XB5 paps5 papt5 b5 bn5 vdd vss arb_nand
-XB6 paps6 papt6 b6 bn6 vdd vss arb_nand
-XB7 paps7 papt7 b7 bn7 vdd vss arb_nand
-XB8 paps8 papt8 b8 bn8 vdd vss arb_nand
-XB9 paps9 papt9 b9 bn9 vdd vss arb_nand
-XB10 paps10 papt10 b10 bn10 vdd vss arb_nand
-XB11 paps11 papt11 b11 bn11 vdd vss arb_nand
-XB12 paps12 papt12 b12 bn12 vdd vss arb_nand
-XB13 paps13 papt13 b13 bn13 vdd vss arb_nand
-XB14 paps14 papt14 b14 bn14 vdd vss arb_nand
-XB15 paps15 papt15 b15 bn15 vdd vss arb_nand
-XB16 paps16 papt16 b16 bn16 vdd vss arb_nand
-XB17 paps17 papt17 b17 bn17 vdd vss arb_nand
-XB18 paps18 papt18 b18 bn18 vdd vss arb_nand
-XB19 paps19 papt19 b19 bn19 vdd vss arb_nand
-XB20 paps20 papt20 b20 bn20 vdd vss arb_nand
-XB21 paps21 papt21 b21 bn21 vdd vss arb_nand
-XB22 paps22 papt22 b22 bn22 vdd vss arb_nand
-XB23 paps23 papt23 b23 bn23 vdd vss arb_nand
-XB24 paps24 papt24 b24 bn24 vdd vss arb_nand
-XB25 paps25 papt25 b25 bn25 vdd vss arb_nand
-XB26 paps26 papt26 b26 bn26 vdd vss arb_nand
-XB27 paps27 papt27 b27 bn27 vdd vss arb_nand
-XB28 paps28 papt28 b28 bn28 vdd vss arb_nand
-XB29 paps29 papt29 b29 bn29 vdd vss arb_nand
-XB30 paps30 papt30 b30 bn30 vdd vss arb_nand
-XB31 paps31 papt31 b31 bn31 vdd vss arb_nand
 
 .endif
 
 .control
 set num_threads=1
-set pulse_steps = 4
+set pulse_steps = 3
 
 * Read the supply
 setplot const
@@ -279,7 +249,8 @@ else
 end
 
 * Bisect the shortest pulse that crosses 31 stages at the calibrated code, at the slow corner only,
-* because the pulse is widest there and the 31-stage line is the costliest run of the bench
+* because the pulse is widest there and the 31-stage line is the costliest run of the bench. The narrow
+* end must fail; the wide end is not run, and a search in which no pulse crossed fails instead.
 if supply lt 1.14
 alterparam load = 0
 alterparam pulse = 1
@@ -299,18 +270,15 @@ while bit lt 5
 end
 let stage = 1e-12*delays[cal]
 let edge = 30e-12
-let narrow = 2*stage
-let wide = 8*stage
+let narrow = 2.5*stage
+let wide = 5*stage
 set edge = "$&edge"
 let wide_ok = 0
 let narrow_ok = 1
 let ok = 0
-let trial = -2
+let trial = -1
 while trial lt $pulse_steps
   let width = (narrow + wide)/2
-  if trial eq -2
-    let width = wide
-  end
   if trial eq -1
     let width = narrow
   end
@@ -330,12 +298,6 @@ while trial lt $pulse_steps
   set width = "$&width_ps"
   set ok = "$&ok"
   echo "stage bench: pulse of $width ps crosses 31 stages: $ok"
-  if trial eq -2
-    let wide_ok = ok
-    if ok eq 0
-      break
-    end
-  end
   if trial eq -1
     let narrow_ok = ok
     if ok eq 1
@@ -345,6 +307,7 @@ while trial lt $pulse_steps
   if trial ge 0
     if ok eq 1
       let wide = width
+      let wide_ok = 1
     else
       let narrow = width
     end

@@ -15,6 +15,11 @@ PORTS = {
     "stage_rise": f"SIN TIN SOUT TOUT {TRIM_PORTS} {TRIMB_PORTS} TAPS TAPT VDD VSS",
     "arb_nand": "A B Q QN VDD VSS",
 }
+
+# The stage cells again under a second name, signed off on Magic's netlist finger by finger for the
+# stage Monte Carlo, while the names above take the merged netlist
+PORTS["stage_fall_mc"] = PORTS["stage_fall"]
+PORTS["stage_rise_mc"] = PORTS["stage_rise"]
 CELLS = tuple(PORTS)
 
 
@@ -106,6 +111,8 @@ BODIES = {
     "stage_fall": lambda sizes: stage(sizes, "fall"),
     "stage_rise": lambda sizes: stage(sizes, "rise"),
     "arb_nand": arbiter_nand,
+    "stage_fall_mc": lambda sizes: stage(sizes, "fall"),
+    "stage_rise_mc": lambda sizes: stage(sizes, "rise"),
 }
 
 

@@ -191,8 +191,18 @@ A review of the first landed cells re-ran their benches on the extracted cells a
      - medium
      - Every row inverter's gate column is its own poly island, contacted and joined on Metal1, and the arbiter's gate columns are contacted beside both device rows.
      - The polyres figures of every cell in the coarse TDC user guide (0.71 ps on each line node of a stage, 0.57 ps on the arbiter inputs, 1.81 ps on the filter gates that hang on a latch node); they are reported, not gated, because they shift both lines alike.
+   * - 15
+     - Finding 15 of the plan's review: the CPU budget left out calibration, the builds and the faults, and the first landed cell benches took 108.8 CPU-minutes in ``signoff run signoff/coarse_tdc.toml``; after the repairs of the stage and arbiters they took 222.1, against 30 for the cell benches while their Monte Carlo still runs.
+     - high
+     - The stage cells are simulated on netlists with their parallel fingers merged into ``m`` copies (own check ``make mergecheck`` and its planted ng merge), the Monte Carlo stages that set the steps keep Magic's fingers, the hold checks have their own bench so that the stuck_latch fault reruns only them, and the searches use narrower brackets, shorter transients and shorter line pieces, each compared once with the method it replaced.
+     - The CPU-minutes that CI prints for ``signoff run signoff/coarse_tdc.toml`` and the table of each bench's CPU time, largest time step and crossing error in the coarse TDC user guide, section Simulation time.
    * - 18
      - Finding 18 of the plan's review: a calibration interval taken from the locked DCO period lies in the window that the LSB and range rows need only between about 2.6 GHz and 3.2 GHz.
      - medium
      - T_cal must come from an interval that stays in that window at every DCO frequency, and the datasheet must state the DCO range over which calibration is valid.
      - Not built yet: the front end's calibration bench comes with the front end (pending: frontend:*).
+   * - 19
+     - Finding 19 of the plan's review: 32 stage cells, 16 NOR and 15 NAND arbiters took 17,741 um2 of the 20,000 um2 area row before the input gate, straps and wiring; after the repairs a column of 7.09 um stage rows with the arbiters in two-row slots beside it came to 16,294 um2, over the 16,000 um2 budget.
+     - medium
+     - The stage rows share their rails with the turned rows above and below (6.79 um a row), with ties drawn so that turned rows meet cleanly, and the floorplan is set: 32 stage rows, two columns of arbiter slots beside them, the input gate in the slot where the lines begin, and straps over the cells. The stage cell's area is a figure of its own, held by the project rows stage_area_fall and stage_area_rise (320 um2) and arbiter_area (165 um2).
+     - ``make floorplan`` (15,605 um2 from the drawn cells, tests/test_floorplan.py against a hand calculation), ``make column`` (the kit's three DRC decks on four stacked rows), and the block's area row once the block is drawn (pending: coarse_tdc:spec:area).

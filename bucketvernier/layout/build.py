@@ -16,6 +16,8 @@ GENERATORS = {
     "stage_fall": "bucketvernier.layout.stage",
     "stage_rise": "bucketvernier.layout.stage",
     "arb_nand": "bucketvernier.layout.arbiter",
+    "stage_fall_mc": "bucketvernier.layout.stage",
+    "stage_rise_mc": "bucketvernier.layout.stage",
 }
 
 

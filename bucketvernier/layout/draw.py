@@ -37,6 +37,7 @@ VIA = 0.19
 VIA_ENDCAP = 0.05
 NWELL_ENCLOSE_PACTIV = 0.31
 NWELL_TO_NACTIV = 0.31
+PSD_AREA = 0.26
 
 
 def nm(value):
@@ -148,6 +149,23 @@ class Canvas:
     def ptap(self, x, y, w=0.5, l=0.5):
         cell = self.pcell("ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
         self.place(cell, x, y)
+
+    def ptie(self, x, y, length):
+        """Substrate tie drawn from Activ, contacts and Metal1, with its pSD down to the cell's bottom edge.
+
+        The pSD of a row turned over onto this edge then merges with it, and the two Activs stay 0.22 um apart.
+        """
+        count = max(1, int((length - 0.14 + 0.18) // 0.34))
+        span = count * CONT + (count - 1) * 0.18
+        start = x + (length - span) / 2
+        self.box("activ", x, y, x + length, y + 0.3)
+        top = y + 0.33
+        reach = max(0.03, (PSD_AREA / top - length) / 2)
+        self.box("psd", x - reach, 0, x + length + reach, top)
+        for index in range(count):
+            left = start + index * 0.34
+            self.box("cont", left, y + 0.07, left + CONT, y + 0.23)
+        self.box("metal1", x, y + 0.07, x + length, y + 0.23)
 
     def ntap(self, x, y, length):
         """NWell tie drawn from Activ, contacts and Metal1; the ntap1 PCell's nBuLay breaks NBL.a."""

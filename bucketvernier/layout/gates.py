@@ -5,7 +5,8 @@ from ..design import Device
 from .draw import LAYERS, Canvas, snap_up
 
 RAIL = 0.4
-RAIL_TO_DEVICE = 0.6
+RAIL_TO_NMOS = 0.4
+RAIL_TO_PMOS = 0.5
 GATE_ROW = 0.40
 GAP = 0.76
 COPY_SPACE = 0.3
@@ -23,8 +24,8 @@ LINE_OFFSET = 0.41
 # which is the area that sign-off reports.
 NTAP_TOP = 0.24
 NTAP_HEIGHT = 0.3
-PTAP_Y = 0.03
-PTAP_SIZE = (0.5, 0.4)
+PTAP_Y = 0.11
+PTAP_SIZE = (0.6, 0.3)
 
 
 @dataclass
@@ -45,7 +46,7 @@ class Row:
 
     @property
     def nmos_y(self):
-        return RAIL + RAIL_TO_DEVICE
+        return RAIL + RAIL_TO_NMOS
 
     @property
     def gate_y(self):
@@ -57,7 +58,7 @@ class Row:
 
     @property
     def vdd_bottom(self):
-        return self.pmos_y + self.pmos_height + RAIL_TO_DEVICE
+        return self.pmos_y + self.pmos_height + RAIL_TO_PMOS
 
     @property
     def height(self):
@@ -138,18 +139,34 @@ def merged(device):
     return Device(round(device.w * device.count, 6), device.l, device.ng * device.count, 1)
 
 
-def frame(canvas, row, left, right):
+def frame(canvas, row, left, right, turned=None):
     """Rails, well and ties of a row between left and right."""
     canvas.box("metal1", left, 0, right, row.vss_top)
     canvas.box("metal1", left, row.vdd_bottom, right, row.height)
     canvas.box("nwell", left, row.pmos_y - 0.31, right, row.height)
     canvas.ntap(left + 0.3, row.height - NTAP_TOP - NTAP_HEIGHT, right - left - 0.6)
-    ties(canvas, left, right)
+    ties(canvas, left, right, turned)
 
 
-def ties(canvas, left, right):
-    """Substrate ties along the VSS rail, kept on the grid."""
-    count = max(2, int((right - left) // TIE_PITCH) + 1)
-    step = (right - left - 1.0) / (count - 1)
-    for index in range(count):
-        canvas.ptap(snap_up(left + 0.25 + index * step), PTAP_Y, *PTAP_SIZE)
+def ties(canvas, left, right, turned=None):
+    """Substrate ties along the VSS rail, kept on the grid.
+
+    With turned (the trim bank's tie as (x, length)), a row turned by 180 degrees meets each tie either
+    exactly or not at all, because partly facing pSDs leave slivers under the pSD width rule.
+    """
+    if turned is None:
+        count = max(2, int((right - left) // TIE_PITCH) + 1)
+        length = PTAP_SIZE[0]
+        step = (right - left - 0.5 - length) / (count - 1)
+        for index in range(count):
+            canvas.ptie(snap_up(left + 0.25 + index * step, 0.005), PTAP_Y, length)
+        return
+
+    # Centre one tie on the cell, then step right; the last faces the turned row's bank tie
+    length = PTAP_SIZE[0]
+    bank_x, bank_length = turned
+    x = round((right - length) / 2 / 0.005) * 0.005
+    while x + length < right - bank_x - bank_length - TIE_PITCH / 2:
+        canvas.ptie(round(x, 3), PTAP_Y, length)
+        x += TIE_PITCH
+    canvas.ptie(round(right - bank_x - bank_length, 3), PTAP_Y, bank_length)

@@ -281,7 +281,7 @@ def _line_stub(canvas, x, gate_y, line_y):
 
 
 def draw(layout, name, sizes):
-    edge = name.split("_")[-1]
+    edge = "fall" if name.startswith("stage_fall") else "rise"
     bank = trim.plan(sizes)
     bank_cell = trim.build(layout, "trim", sizes, bank)
     row = line_row(sizes)
@@ -300,11 +300,11 @@ def draw(layout, name, sizes):
     for slot in placed:
         _, upper, outputs[slot.sink] = inverter(canvas, row, slot, levels)
         edges += [upper.activ[0], upper.activ[2]]
-    frame(canvas, row, bank.width, width)
+    frame(canvas, row, bank.width, width, trim.BANK_TIE)
 
     # Run the row's pSD into the trim bank's, to avoid a narrow gap between them
     left = min(min(edges) - 0.18, bank.psd[2])
-    canvas.box("psd", left, row.pmos_y - 0.3, max(edges) + 0.18, row.pmos_y + row.pmos_height + 0.3)
+    canvas.box("psd", left, row.pmos_y - 0.3, max(edges) + 0.18, row.pmos_y + row.pmos_height + 0.18)
 
     # Link tap stages in the gate row
     gate_y = row.gate_y

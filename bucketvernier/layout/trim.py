@@ -40,7 +40,8 @@ ROW_TO_TIER = max(PAD[1] + METAL1_SPACE + BAR, POLY_PAD + POLY_SPACE + ENDCAP)
 
 # Ties and line stubs stand in the left margin. The substrate tie keeps its pSD 0.31 um from that of the
 # last tie of a stage abutting on the left.
-PTAP_X = 0.13
+PTAP_X = 0.08
+BANK_TIE = (PTAP_X, 0.5)
 NTAP_X = 0.24
 NTAP_LENGTH = 0.41
 NODE_VIA_X = 0.3
@@ -480,7 +481,7 @@ def build(layout, name, sizes, bank):
     ntap_y = height - NTAP_TOP - NTAP_HEIGHT
     canvas.ntap(NTAP_X, ntap_y, NTAP_LENGTH)
     canvas.box("metal1", NTAP_X, ntap_y + 0.07, NTAP_X + NTAP_LENGTH, height - RAIL + 0.01)
-    canvas.ptap(PTAP_X, PTAP_Y, *PTAP_SIZE)
+    canvas.ptie(BANK_TIE[0], PTAP_Y, BANK_TIE[1])
 
     # Cover the PMOS tiers with one pSD
     if bank.psd[0] < NTAP_X + NTAP_LENGTH + PSD_TO_NTAP - 1e-9:

@@ -1,0 +1,5 @@
+* A finger that already carries ng
+.subckt carries A Y VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=1u l=0.13u ng=2
+X1 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=1u l=0.13u ng=2
+.ends

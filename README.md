@@ -12,7 +12,7 @@ You build every schematic and layout into build/ from source with:
 make
 ```
 
-You run the unit tests, the build, the poly resistance check and `signoff run` on each configuration with:
+You run the unit tests, the build, the poly resistance check, the stage column check, the merged netlist check with its planted fault, and `signoff run` on each configuration with:
 
 ```
 make test
@@ -36,13 +36,19 @@ Only a last line of SIGNOFF PASS from `signoff run` means a configuration is sig
 
 Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (Magic extraction and Netgen comparison), not the kit's KLayout LVS deck. The flow's `make lvs` is not used.
 
+`make` also extracts every cell with Magic (`signoff extract`, into build/extracted) and folds the parallel fingers of the stage cells into `m` copies of one finger (`python3 -m bucketvernier.merge`, into build/merged). signoff simulates stage_fall and stage_rise on the merged netlists, which cut their devices by about three and the cell benches' CPU time with them. signoff's lvs and pex would also pass a wrong merge, so `make mergecheck` simulates a seven-stage line with arbiters on Magic's and on the merged netlists at tt, ss and ff and fails if any 50% crossing moves by more than 0.1 ps. `make mergecheck-fault` merges with the deliberate bug of tests/faults/ng_merge.patch (one device with `ng` fingers, whose gate fringe the kit divides by ng) and succeeds only when the check fails it. doc/coarse_tdc.md, section Merged netlists, says what the merge means for the Monte Carlo rows.
+
+`make column` stacks four stage rows as the block's floorplan does (every other row turned by 180 degrees, neighbouring rows sharing their rails) and runs the kit's three DRC decks on them, because signoff checks each cell alone.
+
+`python3 -m bucketvernier.stepcheck` measures the crossing error of each largest time step that the benches use against a 1 ps reference on the same seven-stage line. It is not part of `make test`.
+
 Magic's IHP extraction gives gate poly no resistance, so no simulated figure sees it. `make polyres` stands in for the trim capacitors, whose gates hang on the START node: it reads build/gds/trim.gds and fails when the RC of the poly wired to NODE exceeds 1% of the smallest calibrated step (0.1025 ps). You can point the same check at any cell, for example `python3 -m bucketvernier.polyres build/gds/arb_nand.gds arb_nand --limit-ps 1`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bucketvernier/ | the Python package: design file reader, schematic writer, layout generators, calibration search, bench figures, poly resistance check |
+| bucketvernier/ | the Python package: design file reader, schematic writer, layout generators, finger merge and its check, calibration search, bench figures, poly resistance check, DRC report reader |
 | design/ | the design file, which holds every device size |
 | benches/ | ngspice benches that signoff runs on the extracted cells |
 | signoff/ | signoff configurations, the copied specification, and pending |
@@ -68,4 +74,4 @@ Give each `signoff sim` that runs beside another its own `--out` folder. doc/coa
 
 ## CI time
 
-A whole `signoff run signoff/coarse_tdc.toml` runs the stage, arbiter and dco_hold benches at three corners, 30 mismatch samples each of stage_mc and arbiter_mc, and the two planted faults, which rerun the arbiter and dco_hold benches. CI prints the CPU-minutes of each run. The run is far over the project's budget of 100 CPU-minutes for all of CI (doc/coarse_tdc.md, section Simulation time, gives the split), so on a machine with two cores it would not end within 60 minutes. Bringing it down is the next piece of work, before the 31-stage block adds its own linearity benches.
+A whole `signoff run signoff/coarse_tdc.toml` runs the stage, arbiter, arbiter_hold and dco_hold benches at three corners, 30 mismatch samples each of stage_mc and arbiter_mc, and the two planted faults, which rerun the arbiter_hold and dco_hold benches. CI prints the CPU-minutes of each run. The plan gives the cell benches 30 CPU-minutes of the 100 for all of CI, and doc/coarse_tdc.md, section Simulation time, gives the split by bench.

@@ -12,10 +12,52 @@ This release contains the cells that the block is assembled from. The block itse
 | stage_rise | the same, with two tap inverters in series on each input node | as stage_fall |
 | trim | 5-bit bank of binary-weighted NMOS and PMOS capacitors, each switched by its own inverter | NODE TRIM0..TRIM4 TRIMB0..TRIMB4 VDD VSS |
 | arb_nand | NAND mutual-exclusion latch with its output filter | A B Q QN VDD VSS |
+| stage_fall_mc, stage_rise_mc | stage_fall and stage_rise under a second name, drawn and signed off alike, for the stage Monte Carlo (see Merged netlists) | as stage_fall |
 
 A stage's loads sit on its input nodes. stage_fall's input nodes see falling edges (the odd nodes of the line) and stage_rise's see rising edges (the even nodes). Every START node therefore carries the next START inverter, a STOP-sized dummy, the first tap inverter and the trim bank, and every STOP node carries the same apart from the trim bank. The dummy outputs drive nothing.
 
 Every size is in design/coarse_tdc.toml. The schematic writer (`python3 -m bucketvernier netlist`) and the layout generators (`bucketvernier/layout/build.py`) both read it.
+
+## Floorplan
+
+The block is a column of 32 stage rows, the 31 stages and the load stage after node 31, with two columns of arbiter slots beside it. A stage cell is one row, 46.96 um wide and 6.79 um tall. Every other row is turned by 180 degrees, so the lines run on in a serpentine (a row's outputs meet the next row's inputs at the same end) and neighbouring rows share their VDD or VSS rail. The first row is turned, so the lines enter at the end next to the arbiter columns, where the input gate sits.
+
+The rails and ties were drawn for this stacking. The devices stand 0.4 um (NMOS) and 0.5 um (PMOS) from the rails, where 0.6 um left a 7.09 um row. Each substrate tie stands 0.11 um from the bottom edge with its pSD reaching the edge, so two rows that share a VSS rail keep their tie Activs 0.22 um apart, and their pSDs merge. A tie faces either the same tie of the turned row or none at all, because a partly facing pSD leaves a sliver under the pSD width rule: the row's ties are placed from the middle of the cell, and its last tie faces the trim bank's tie of the turned row. `make column` stacks four rows this way and runs the kit's three DRC decks on them. signoff checks each cell alone.
+
+An arbiter (12.18 um by 13.35 um) fits a slot of two rows (13.58 um). Two columns of 16 slots hold the 31 arbiters, the arbiter of node k beside row k, and the input gate, which takes the slot beside the first two rows where the lines begin. The gate's budget is therefore one slot, 165 um2. A 0.5 um gap separates the stage column from the arbiter columns, because the rows' rails run to the cell edge at other heights than the arbiters' rails.
+
+The straps take no area of their own. The trim bus crosses every stage on Metal3, at mirrored heights in the turned rows, and ten vertical Metal4 straps over the trim banks join the rows. VDD and VSS run along the shared rails and are joined by vertical Metal4 straps over the trim banks and the arbiter columns. The taps leave each stage on Metal4 for their arbiter over the stage cells, clear of the straps.
+
+`make floorplan` reads the drawn cells and prints the breakdown below (bucketvernier/layout/floorplan.py, with the arithmetic in bucketvernier/floorplan.py and tests/test_floorplan.py). The parts of a row are the widths of stage_rise, the wider flavour. stage_fall has one tap inverter a line, so 5.1 um of its row (34.6 um2) is empty, to give both flavours one outline and identical line wiring.
+
+| part | um2 a row | um2 in 32 rows |
+|---|---|---|
+| trim bank | 124.3 | 3976 |
+| dummies (DUMS, DUMT) | 62.3 | 1995 |
+| taps (tap and relay on each line) | 69.3 | 2216 |
+| START and STOP inverters | 63.0 | 2016 |
+| arbiter slot share | 165.4 | 5293 |
+| gap to the arbiters | 3.4 | 109 |
+| row | 487.7 | 15605 |
+| block, 71.82 x 217.28 um | | 15605 |
+
+The floorplan comes to 15,605 um2, under the budget of 16,000 um2, which keeps 4,395 um2 of the area row (20,000 um2) for the block's own spacing and pins. The same floorplan with the 7.09 um rows came to 16,294 um2. The project rows stage_area_fall and stage_area_rise hold each stage cell to 320 um2, and arbiter_area holds the arbiter to 165 um2, the shares this floorplan gives them.
+
+## Merged netlists
+
+signoff simulates every bench on one extracted netlist for each cell. For stage_fall and stage_rise that netlist is the project's own, build/merged/CELL.spice, written by `python3 -m bucketvernier.merge` from Magic's (build/extracted/CELL.spice, from `signoff extract`). Fingers with the same four nets, model, width and length become `m` copies of one finger, with the junction area and perimeter of each net averaged over the fingers as the simulator sees them. Where Magic wrote as=0, the kit computes a finger's geometry itself, and the merge takes that geometry. Every capacitor is kept. The merge never writes one device with `ng` fingers, because the kit divides that device's gate fringe capacitance by ng. The fingers of the tap inverters (nets TAPS, TAPT and the inner tap nodes) stay one line each. stage_fall drops from 160 devices to 54, and stage_rise from 176 to 70.
+
+signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI it found differences of about 2e-9 ps. `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. The ng merge ran 42.8 ps early at node 7, about 6 ps a stage.
+
+The kit draws the width and length offsets once for each device instance. The `m` copies of a merged device therefore share one draw, and a Monte Carlo on the merged netlists overstates those terms by up to the square root of the finger count. In a `signoff run` of the earlier 7.09 um cells with the merged netlists in every bench, stage_mc read step sigmas of 0.84 ps (falling) and 1.18 ps (rising), where CI's run of commit 51413d5 on Magic's netlists had read 0.52 ps and 0.39 ps, and the rising row failed. The cells are therefore used as follows.
+
+| cell | netlist | used by |
+|---|---|---|
+| stage_fall, stage_rise | merged, tap fingers apart | stage, arbiter, arbiter_hold, dco_hold, arbiter_mc |
+| stage_fall_mc, stage_rise_mc | Magic's | stage_mc |
+| trim, arb_nand | Magic's | every bench |
+
+The stage Monte Carlo rows therefore draw every finger apart. The arbiter Monte Carlo reads each offset as the skew at the node itself. The fingers that set it (the tap inverters and the arbiter) are drawn apart, and the merged line inverters only shape the edge into the node.
 
 ## Taps and arbiters
 
@@ -53,11 +95,14 @@ and the arbiter bench prints it as capture_ps from its own decision time at 1 ps
 |---|---|
 | stage | one stage pair inside a short loaded line, with START launched 250 ps ahead of STOP so that START leads at the measured nodes as in a conversion: the rising and falling steps at every trim code, the calibrated code, the step at a lead of one step, the stage delay, the START node load, and (at ss) the shortest pulse that crosses a 31-stage line |
 | stage_mc | the rising and falling steps of one stage pair at the code calibrated at nominal tt |
-| arbiter | at the corner's calibrated code: the offsets of the arbiters on a falling and a rising node, their decision times and time constants, the capture delay, and whether they hold and reset at 10 MS/s and in a pulse train |
+| arbiter | at the corner's calibrated code: the offsets of the arbiters on a falling and a rising node, their decision times and time constants, and the capture delay |
+| arbiter_hold | at the corner's calibrated code: whether the two arbiters hold and reset at 10 MS/s and in a pulse train |
 | arbiter_mc | the two offsets at the code calibrated at nominal tt |
 | dco_hold | a short line with a 500 ps STOP pulse: whether every arbiter decides, with 1s and 0s in the word, and whether the word holds |
 
-An arbiter's offset is START's lead at its node (line node crossings at half supply) when the latch changes sides. It is found by testing both ends of a 30 ps bracket and halving it; an undecided latch at the end of a run voids the figure. Near the offset either side may win, so the hold check at 1 ps only asks that the latch decides, holds and resets.
+The arbiter benches drive short pieces of line entered at node 2. The falling-node arbiter sits on the taps of the stage after node 3, one stage behind the input, and the rising-node arbiter on those after node 4, two stages behind it. The rising piece runs two stages further, so that the arbiter and arbiter_hold benches calibrate on the steps from node 3 to node 5. arbiter_mc's rising piece starts at node 3, one stage behind its arbiter.
+
+An arbiter's offset is START's lead at its node (line node crossings at half supply) when the latch changes sides. The arbiter bench tests both ends of a 16 ps bracket and halves it seven times (0.125 ps). arbiter_mc halves a 20 ps bracket six times (0.31 ps) from its middle, and a bracket end that never moved fails the sample, because the offset then lies outside. arbiter_hold only needs its checks 10 ps and about 1 ps from the offset, so it halves a 16 ps bracket four times at a 5 ps time step (1 ps) and writes the offsets to its log. In every search an undecided latch at the end of a run voids the figure. arbiter_mc stops each run 0.5 ns after the later edge, which resolves the latch at tt, where its samples run; at ss it leaves a latch near its threshold undecided. Near the offset either side may win, so the hold check at 1 ps only asks that the latch decides, holds and resets.
 
 The Monte Carlo decks carry the tt calibrated code as `.param code`, and the stage bench checks at tt that it equals the code it calibrates to (row mc_code).
 
@@ -75,22 +120,22 @@ The sizes in design/coarse_tdc.toml were set by hand against the extracted cells
 
 ## Results
 
-The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit 51413d5. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
+The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit CIHASH. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
 
 | stage figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | calibrated trim code | 14 | 3 | 27 | 2 to 29 |
-| mean step at that code | 10.63 ps | 10.75 ps | 10.73 ps | |
-| falling / rising step at that code | 10.65 / 10.61 ps | 10.54 / 10.97 ps | 10.83 / 10.62 ps | |
-| rising and falling steps apart | 0.38% | 4.0% | 1.9% | 5% at tt, 15% at ss and ff |
-| mean step at code 0 / code 31 | 5.56 / 16.84 ps | 9.20 / 25.49 ps | 3.53 / 11.80 ps | |
-| largest rise from one code to the next | 0.369 ps | 0.543 ps | 0.277 ps | 0.55 ps or less |
+| mean step at that code | 10.57 ps | 10.66 ps | 10.69 ps | |
+| falling / rising step at that code | 10.59 / 10.55 ps | 10.44 / 10.87 ps | 10.79 / 10.59 ps | |
+| rising and falling steps apart | 0.36% | 4.0% | 1.9% | 5% at tt, 15% at ss and ff |
+| mean step at code 0 / code 31 | 5.50 / 16.78 ps | 9.11 / 25.39 ps | 3.49 / 11.76 ps | |
+| largest rise from one code to the next | 0.369 ps | 0.543 ps | 0.276 ps | 0.55 ps or less |
 | smallest change from one code to the next | 0.358 ps | 0.511 ps | 0.256 ps | 0 or more |
 | START stage delay | 51.0 ps | 74.1 ps | 37.7 ps | 35 ps to 55 ps at tt |
 | START node load (code 0) | 119.4 fF | 115.9 fF | 123.4 fF | 25 fF or more |
-| START's smallest lead at the measured nodes | 11.4 steps | 6.4 steps | 17.8 steps | 3 or more |
-| step at a lead of one step | 10.49 ps | 10.57 ps | 10.57 ps | |
-| its shift from the step at the calibrated code | 0.013 LSB | 0.017 LSB | 0.015 LSB | 0.1 LSB or less |
+| START's smallest lead at the measured nodes | 11.5 steps | 6.4 steps | 17.8 steps | 3 or more |
+| step at a lead of one step | 10.43 ps | 10.48 ps | 10.53 ps | |
+| its shift from the step at the calibrated code | 0.013 LSB | 0.017 LSB | 0.014 LSB | 0.1 LSB or less |
 | shortest pulse that crosses 31 stages | | 231.6 ps | | stretch, 300 ps or less |
 | every tap rises | 1 | 1 | 1 | 1 |
 
@@ -98,10 +143,10 @@ The bench sets the lead of one step by moving STOP's launch by the lead that a f
 
 | arbiter figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| falling-node / rising-node offset | 2.81 / 3.20 ps | 2.34 / 2.76 ps | 3.09 / 3.12 ps | |
-| offsets apart | 0.39 ps | 0.42 ps | 0.04 ps | 1 ps or less |
-| regeneration time constant | 33.7 ps | 60.8 ps | 19.4 ps | 100 ps or less |
-| capture delay after the later tap edge | 826 ps | 1494 ps | 478 ps | |
+| falling-node / rising-node offset | 2.86 / 3.21 ps | 2.33 / 2.73 ps | 3.14 / 3.09 ps | |
+| offsets apart | 0.36 ps | 0.40 ps | 0.05 ps | 1 ps or less |
+| regeneration time constant | 33.7 ps | 60.9 ps | 19.5 ps | 100 ps or less |
+| capture delay after the later tap edge | 826 ps | 1499 ps | 479 ps | |
 | hold and reset at 10 MS/s, 10 ps and 1 ps from the offset | 1 | 1 | 1 | 1 |
 | hold and reset in a train at the shortest pulse spacing | 1 | 1 | 1 | 1 |
 
@@ -112,31 +157,44 @@ The bench sets the lead of one step by moving STOP's launch by the lead that a f
 
 | Monte Carlo figure at tt | mean | sigma | row |
 |---|---|---|---|
-| falling step | 10.45 ps | 0.522 ps | sigma 1.0 ps or less |
-| rising step | 10.49 ps | 0.391 ps | sigma 1.0 ps or less |
-| falling-node arbiter offset | 2.76 ps | 0.976 ps | sigma 1.0 ps or less |
-| rising-node arbiter offset | 3.02 ps | 0.973 ps | sigma 1.0 ps or less |
+| falling step | SMC_FALL_MEAN ps | SMC_FALL_SIGMA ps | sigma 1.0 ps or less |
+| rising step | SMC_RISE_MEAN ps | SMC_RISE_SIGMA ps | sigma 1.0 ps or less |
+| falling-node arbiter offset | 3.33 ps | 0.977 ps | sigma 1.0 ps or less |
+| rising-node arbiter offset | 3.37 ps | 0.931 ps | sigma 1.0 ps or less |
 
-Both arbiter sigmas sit within 3% of their limit, and a sigma from 30 samples is itself uncertain by about 13%, so the block's own Monte Carlo (row dnl_mc) is where they will be judged in earnest.
+Both arbiter sigmas sit within 7% of their limit, and a sigma from 30 samples is itself uncertain by about 13%, so the block's own Monte Carlo (row dnl_mc) is where they will be judged in earnest. arbiter_mc's pieces are shorter than the arbiter bench's, so its nominal offsets at tt (2.96 ps and 3.50 ps, from `signoff sim` with no samples) differ from the arbiter bench's by 0.10 ps and 0.29 ps. Only its sigma is judged.
 
 | cell | area | poly RC of its worst gate |
 |---|---|---|
-| stage_fall, stage_rise | 332.95 um2 (46.96 x 7.09 um) | 0.78 ps on a static TRIM switch gate; 0.71 ps on SIN and on TIN |
-| trim | 129.82 um2 | 0.046 ps on NODE (the gated figure) |
+| stage_fall, stage_rise (and their _mc copies) | 318.86 um2 (46.96 x 6.79 um) | 0.78 ps on a static TRIM switch gate; 0.71 ps on SIN and on TIN |
+| trim | 124.32 um2 | 0.046 ps on NODE (the gated figure) |
 | arb_nand | 162.6 um2 | 1.81 ps on the filter gates of a latch node; 0.57 ps on A and on B |
 
 ## Simulation time
 
-The same CI run took 222.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml` (37.7 minutes wall on 8 cores, for the whole of .ci/run). Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples. The parts add up to 223.0 minutes.
+CI's run of commit CIHASH took CPU_TOTAL CPU-minutes in `signoff run signoff/coarse_tdc.toml`, against 222.1 in CI's run of commit 51413d5 before this work and the 30 that the plan's budget (Budgets section of the architecture) gives the cell benches while their Monte Carlo still runs. Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples.
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| stage | tt, ss, ff (ss also searches the shortest pulse) | 29.4 (6.5, 16.8, 6.2) |
-| arbiter | tt, ss, ff | 36.6 (12.2, 13.3, 11.1) |
-| dco_hold | tt, ss, ff | 1.1 |
-| stage_mc | 30 samples at tt | 9.7 |
-| arbiter_mc | 30 samples at tt | 107.7 |
-| fault stuck_latch | arbiter at tt, ss, ff | 37.5 |
-| fault dead_line | dco_hold at tt, ss, ff | 0.9 |
+| bench | runs | CPU-minutes at 51413d5 | CPU-minutes now | largest time step |
+|---|---|---|---|---|
+BENCH_ROWS
 
-Every run uses `.options klu`. The transients that time line crossings (the stage bench's code sweep and lead runs, stage_mc, and the offset search runs of arbiter and arbiter_mc) use a largest time step of 2 ps, as does the arbiter bench's pulse-train hold check. The rest use a larger one: 10 ps for the first transient of arbiter and arbiter_mc, which only centres the offset bracket, 5 ps for dco_hold and for the stage bench's pulse search, and 500 ps for the two hold checks at 10 MS/s. The node-load transient leaves the step to ngspice (1 ps there). The plan's budget (Budgets section of the architecture) gives the cell benches 30 CPU-minutes, so this run is more than seven times over it, and on a machine with two cores it would not end within 60 minutes. The floorplan and bench cost issue takes this on.
+The parts add up to CPU_PARTS minutes; drc, lvs, pex and signoff's own work take the rest. Every run uses `.options klu`.
+
+The CPU came down in these steps, each compared once with the method it replaced:
+
+- The stage cells are simulated on the merged netlists (see Merged netlists). `make mergecheck` compares every crossing of a seven-stage line with Magic's netlist at tt, ss and ff, and the stage bench's figures in the first `signoff run` on them equalled those of commit 51413d5 to the digits that the user guide printed (calibrated codes 14, 3 and 27, largest ss code step 0.543 ps, rising and falling steps 0.38% apart at tt, node load 119.4 fF at tt).
+- stage_mc runs on Magic's netlist through the _mc cells, drops the stage after node 5 and stops its transient at 0.8 ns instead of 1.2 ns. On the present cells the old deck (six stages, 1.2 ns) read step sigmas of 0.579 ps and 0.407 ps, and the new one 0.579 ps and 0.408 ps.
+- The stage bench's pulse search leaves the 31 arbiters off the pulse line, starts from a bracket of 2.5 to 5 stage delays instead of 2 to 8, and runs the narrow end and three halvings instead of both ends and four halvings. At ss on the present cells both found 231.6 ps, the old one in 314 CPU-seconds for the whole ss run and the new one in 232.
+- The hold checks moved from the arbiter bench to arbiter_hold, so the stuck_latch fault reruns only them. The arbiter benches drive short line pieces (see Benches), the arbiter bench's bracket is 16 ps with seven halvings instead of 30 ps with eight, each search run ends 0.7 ns after the later edge instead of 1.0 ns, the decision-time runs end there too instead of 1 ns later, the train check runs at a 5 ps step, and the calibration runs are 0.9 ns long instead of 1.2 ns. At tt on the present cells the old bench read offsets of 2.85 ps and 3.19 ps, a time constant of 33.73 ps and a capture delay of 828 ps in 219 CPU-seconds, and the new one 2.86 ps and 3.21 ps, 33.70 ps and 826 ps in 66 CPU-seconds, with arbiter_hold's 48 CPU-seconds for the hold checks (1 at both).
+- arbiter_mc drives two-stage pieces, halves a 20 ps bracket six times from its middle instead of testing both ends of a 30 ps one and halving it seven times, and stops each run 0.5 ns after the later edge instead of 0.6 ns. With no samples at tt the old deck read offsets of 2.80 ps and 3.13 ps and the new one 2.96 ps and 3.50 ps. Over 30 samples the old deck on the earlier 7.09 um cells with merged netlists read sigmas of 0.931 ps and 0.938 ps, and the new one reads 0.977 ps and 0.931 ps.
+
+A run that other figures lean on uses a largest time step of 2 ps. `python3 -m bucketvernier.stepcheck` (run on the cells of commit CIHASH, 149 CPU-seconds) runs the seven-stage line of `make mergecheck` (merged cells) with largest steps of 2, 5, 10 and 500 ps and compares every crossing with a 1 ps run at tt, ss and ff. The worst difference over the three corners, by node group:
+
+| largest step | line nodes | taps | arbiter outputs | used for |
+|---|---|---|---|---|
+| 2 ps | 0.029 ps | 0.048 ps | 0.131 ps | every crossing that a figure reads: the stage bench's code sweep and lead runs, stage_mc, the arbiter bench's calibration, search and decision runs, arbiter_mc's search runs |
+| 5 ps | 0.210 ps | 0.357 ps | 1.756 ps | dco_hold, the stage bench's pulse search, and arbiter_hold's calibration, search and train check |
+| 10 ps | 0.981 ps | 1.109 ps | 7.318 ps | the first run of arbiter, arbiter_hold and arbiter_mc, which only centres the bracket |
+| 500 ps | 2.291 ps | 3.946 ps | 13.231 ps | arbiter_hold's two checks at 10 MS/s |
+
+Every arbiter ended on the same side as at 1 ps at every step, and every node crossed as often. The 500 ps figure comes from a 3 ns run whose edges keep the step small, so it says nothing of the idle stretches of the 100 ns hold checks, which only ask whether each latch holds and resets. The hold checks at 1 ps from the offset use arbiter_hold's own offset, found at a 5 ps step and to within 1 ps.
