@@ -90,7 +90,7 @@ DRC_DECKS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 DRC_ARGS := -rd top_cell=column -rd topcell=column -rd thr=1 -rd threads=1 -rd log=/dev/null -rd no_recommended=false
 column: build/gds/stage_rise.gds build/gds/stage_fall.gds
 	mkdir -p build/column
-	rm -f build/column/*.lyrdb
+	rm -f build/column/*.lyrdb build/column/column.gds
 	$(KLAYOUT) -zz -r bucketvernier/layout/column.py -rd gds=build/gds -rd out=build/column/column.gds
 	$(KLAYOUT) -b -r $(DRC_DECKS)/ihp-sg13g2.drc -rd input=$(CURDIR)/build/column/column.gds -rd report=$(CURDIR)/build/column/front.lyrdb \
 		$(DRC_ARGS) -rd run_mode=deep -rd no_beol=true -rd no_offgrid=true -rd no_angle=true -rd no_pin=true -rd no_forbidden=true > build/column/front.log

@@ -10,6 +10,12 @@ if str(ROOT) not in sys.path:
 from bucketvernier import design as designfile  # noqa: E402
 from bucketvernier.layout.draw import Canvas  # noqa: E402
 
+
+def fail(message):
+    """Stop with status 1; KLayout ends a script that raises SystemExit with a message with status 0."""
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
 # Cell name to generator module
 GENERATORS = {
     "trim": "bucketvernier.layout.trim",
@@ -27,7 +33,7 @@ def build(design_path, out_dir, cells):
     out_dir.mkdir(parents=True, exist_ok=True)
     for name in cells:
         if name not in GENERATORS:
-            raise SystemExit(f"build: no generator for cell {name}")
+            fail(f"build: no generator for cell {name}")
         layout = Canvas.new_layout()
         module = importlib.import_module(GENERATORS[name])
         top = module.draw(layout, name, sizes)

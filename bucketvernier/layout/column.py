@@ -3,6 +3,12 @@ import sys
 
 import klayout.db as db
 
+
+def fail(message):
+    """Stop with status 1; KLayout ends a script that raises SystemExit with a message with status 0."""
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
 ROWS = 4
 
 
@@ -16,9 +22,9 @@ def build(gds_dir, out):
     top = layout.create_cell("column")
     rise, fall = layout.cell("stage_rise"), layout.cell("stage_fall")
     if rise is None or fall is None:
-        raise SystemExit("column: stage_rise or stage_fall is missing")
+        fail("column: stage_rise or stage_fall is missing")
     if rise.bbox() != fall.bbox():
-        raise SystemExit("column: the two stage cells differ in outline")
+        fail("column: the two stage cells differ in outline")
     width, height = rise.bbox().width(), rise.bbox().height()
 
     # Place the rows, turning every other one about its centre

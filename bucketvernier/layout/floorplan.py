@@ -14,6 +14,12 @@ from bucketvernier.layout import stage, trim  # noqa: E402
 from bucketvernier.layout.gates import line_row  # noqa: E402
 
 
+def fail(message):
+    """Stop with status 1; KLayout ends a script that raises SystemExit with a message with status 0."""
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 def outline(gds_dir, name):
     layout = db.Layout()
     layout.read(f"{gds_dir}/{name}.gds")
@@ -36,7 +42,7 @@ sizes = designfile.load(globals().get("design", "design/coarse_tdc.toml"))
 gds = globals().get("gds", "build/gds")
 stage_outline = outline(gds, "stage_rise")
 if outline(gds, "stage_fall") != stage_outline:
-    raise SystemExit("floorplan: stage_fall and stage_rise differ in outline")
+    fail("floorplan: stage_fall and stage_rise differ in outline")
 found = plan(stage_outline, outline(gds, "arb_nand"), slices(sizes, stage_outline.width))
 print(table(found))
 print(f"floorplan: {found['total']:.0f} um2, {'within' if found['within_budget'] else 'over'} the 16,000 um2 budget")

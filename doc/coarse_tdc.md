@@ -20,13 +20,13 @@ Every size is in design/coarse_tdc.toml. The schematic writer (`python3 -m bucke
 
 ## Floorplan
 
-The block is a column of 32 stage rows, the 31 stages and the load stage after node 31, with two columns of arbiter slots beside it. A stage cell is one row, 46.96 um wide and 6.79 um tall. Every other row is turned by 180 degrees, so the lines run on in a serpentine (a row's outputs meet the next row's inputs at the same end) and neighbouring rows share their VDD or VSS rail. The first row is turned, so the lines enter at the end next to the arbiter columns, where the input gate sits.
+The block is not drawn yet. It will be drawn in this floorplan: a column of 32 stage rows, the 31 stages and the load stage after node 31, with two columns of arbiter slots beside it. A stage cell is one row, 46.96 um wide and 6.79 um tall. Every other row is turned by 180 degrees, so the lines run on in a serpentine (a row's outputs meet the next row's inputs at the same end) and neighbouring rows share their VDD or VSS rail. The first row is turned, so the lines enter at the end next to the arbiter columns, where the input gate sits.
 
 The rails and ties were drawn for this stacking. The devices stand 0.4 um (NMOS) and 0.5 um (PMOS) from the rails, where 0.6 um left a 7.09 um row. Each substrate tie stands 0.11 um from the bottom edge with its pSD reaching the edge, so two rows that share a VSS rail keep their tie Activs 0.22 um apart, and their pSDs merge. A tie faces either the same tie of the turned row or none at all, because a partly facing pSD leaves a sliver under the pSD width rule: the row's ties are placed from the middle of the cell, and its last tie faces the trim bank's tie of the turned row. `make column` stacks four rows this way and runs the kit's three DRC decks on them. signoff checks each cell alone.
 
 An arbiter (12.18 um by 13.35 um) fits a slot of two rows (13.58 um). Two columns of 16 slots hold the 31 arbiters, the arbiter of node k beside row k, and the input gate, which takes the slot beside the first two rows where the lines begin. The gate's budget is therefore one slot, 165 um2. A 0.5 um gap separates the stage column from the arbiter columns, because the rows' rails run to the cell edge at other heights than the arbiters' rails.
 
-The straps take no area of their own. The trim bus crosses every stage on Metal3, at mirrored heights in the turned rows, and ten vertical Metal4 straps over the trim banks join the rows. VDD and VSS run along the shared rails and are joined by vertical Metal4 straps over the trim banks and the arbiter columns. The taps leave each stage on Metal4 for their arbiter over the stage cells, clear of the straps.
+The straps take no area of their own, because the cells use Metal1 to Metal3. The trim bus crosses every stage on Metal3, at mirrored heights in the turned rows, and ten vertical Metal4 straps over the trim banks will join the rows. VDD and VSS run along the shared rails and will be joined by vertical Metal4 straps over the trim banks and the arbiter columns. The taps will leave each stage on Metal4 for their arbiter, over the stage cells and clear of the straps.
 
 `make floorplan` reads the drawn cells and prints the breakdown below (bucketvernier/layout/floorplan.py, with the arithmetic in bucketvernier/floorplan.py and tests/test_floorplan.py). The parts of a row are the widths of stage_rise, the wider flavour. stage_fall has one tap inverter a line, so 5.1 um of its row (34.6 um2) is empty, to give both flavours one outline and identical line wiring.
 
