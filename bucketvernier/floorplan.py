@@ -45,7 +45,7 @@ def plan(stage, arbiter, slices):
     height = ROWS * stage.height
     width = stage.width + COLUMN_GAP + ARBITER_COLUMNS * arbiter.width
     row = {name: part * stage.height for name, part in slices.items()}
-    row["arbiter slot share"] = ARBITER_COLUMNS * arbiter.width * stage.height
+    row["arbiter columns (31 arbiters, input gate)"] = ARBITER_COLUMNS * arbiter.width * stage.height
     row["gap to the arbiters"] = COLUMN_GAP * stage.height
     return {"width": width, "height": height, "total": width * height, "row": row,
             "slot": (arbiter.width, slot), "within_budget": width * height <= BUDGET}

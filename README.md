@@ -36,7 +36,7 @@ Only a last line of SIGNOFF PASS from `signoff run` means a configuration is sig
 
 Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (Magic extraction and Netgen comparison), not the kit's KLayout LVS deck. The flow's `make lvs` is not used.
 
-`make` also extracts every cell with Magic (`signoff extract`, into build/extracted) and folds the parallel fingers of the stage cells into `m` copies of one finger (`python3 -m bucketvernier.merge`, into build/merged). signoff simulates stage_fall and stage_rise on the merged netlists, which cut their devices by about three and the cell benches' CPU time with them. signoff's lvs and pex would also pass a wrong merge, so `make mergecheck` simulates a seven-stage line with arbiters on Magic's and on the merged netlists at tt, ss and ff and fails if any 50% crossing moves by more than 0.1 ps. `make mergecheck-fault` merges with the deliberate bug of tests/faults/ng_merge.patch (one device with `ng` fingers, whose gate fringe the kit divides by ng) and succeeds only when the check fails it. doc/coarse_tdc.md, section Merged netlists, says what the merge means for the Monte Carlo rows.
+`make` also extracts every cell with Magic (`signoff extract`, into build/extracted) and folds the parallel fingers of the stage cells into `m` copies of one finger (`python3 -m bucketvernier.merge`, into build/merged). signoff simulates stage_fall and stage_rise on the merged netlists, which cut their devices by about three and the cell benches' CPU time with them. signoff's lvs and pex would also pass a wrong merge, so `make mergecheck` simulates a seven-stage line with arbiters on Magic's and on the merged netlists at tt, ss and ff and fails if any 50% crossing moves by more than 0.1 ps. `make mergecheck-fault` merges with the deliberate bug of tests/faults/ng_merge.patch (one device with `ng` fingers, whose gate fringe the kit divides by ng) and succeeds only when the check fails it. The check stands in for signoff and is listed as merge:stage_cells in signoff/pending. doc/coarse_tdc.md, section Merged netlists, says what the merge means for the Monte Carlo rows.
 
 `make column` stacks four stage rows as the block's floorplan does (every other row turned by 180 degrees, neighbouring rows sharing their rails) and runs the kit's three DRC decks on them, because signoff checks each cell alone.
 

@@ -36,7 +36,7 @@ The straps take no area of their own, because the cells use Metal1 to Metal3. Th
 | dummies (DUMS, DUMT) | 62.3 | 1995 |
 | taps (tap and relay on each line) | 69.3 | 2216 |
 | START and STOP inverters | 63.0 | 2016 |
-| arbiter slot share | 165.4 | 5293 |
+| arbiter columns (31 arbiters, input gate) | 165.4 | 5293 |
 | gap to the arbiters | 3.4 | 109 |
 | row | 487.7 | 15605 |
 | block, 71.82 x 217.28 um | | 15605 |
@@ -47,7 +47,7 @@ The floorplan comes to 15,605 um2, under the budget of 16,000 um2, which keeps 4
 
 signoff simulates every bench on one extracted netlist for each cell. For stage_fall and stage_rise that netlist is the project's own, build/merged/CELL.spice, written by `python3 -m bucketvernier.merge` from Magic's (build/extracted/CELL.spice, from `signoff extract`). Fingers with the same four nets, model, width and length become `m` copies of one finger, with the junction area and perimeter of each net averaged over the fingers as the simulator sees them. Where Magic wrote as=0, the kit computes a finger's geometry itself, and the merge takes that geometry. Every capacitor is kept. The merge never writes one device with `ng` fingers, because the kit divides that device's gate fringe capacitance by ng. The fingers of the tap inverters (nets TAPS, TAPT and the inner tap nodes) stay one line each. stage_fall drops from 160 devices to 54, and stage_rise from 176 to 70.
 
-signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI it found differences of about 2e-9 ps. `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. The ng merge ran 42.8 ps early at node 7, about 6 ps a stage.
+signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them, and signoff/pending lists the gap as merge:stage_cells. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI it found differences of about 2e-9 ps. `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. The ng merge ran 42.8 ps early at node 7, about 6 ps a stage.
 
 The kit draws the width and length offsets once for each device instance. The `m` copies of a merged device therefore share one draw, and a Monte Carlo on the merged netlists overstates those terms by up to the square root of the finger count. In a `signoff run` of the earlier 7.09 um cells with the merged netlists in every bench, stage_mc read step sigmas of 0.84 ps (falling) and 1.18 ps (rising), where CI's run of commit 51413d5 on Magic's netlists had read 0.52 ps and 0.39 ps, and the rising row failed. The cells are therefore used as follows.
 
