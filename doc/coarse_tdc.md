@@ -47,7 +47,7 @@ The floorplan comes to 15,605 um2, under the budget of 16,000 um2, which keeps 4
 
 signoff simulates every bench on one extracted netlist for each cell. For stage_fall and stage_rise that netlist is the project's own, build/merged/CELL.spice, written by `python3 -m bucketvernier.merge` from Magic's (build/extracted/CELL.spice, from `signoff extract`). Fingers with the same four nets, model, width and length become `m` copies of one finger, with the junction area and perimeter of each net averaged over the fingers as the simulator sees them. Where Magic wrote as=0, the kit computes a finger's geometry itself, and the merge takes that geometry. Every capacitor is kept. The merge never writes one device with `ng` fingers, because the kit divides that device's gate fringe capacitance by ng. The fingers of the tap inverters (nets TAPS, TAPT and the inner tap nodes) stay one line each. stage_fall drops from 160 devices to 54, and stage_rise from 176 to 70.
 
-signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them, and signoff/pending lists the gap as merge:stage_cells. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI it found differences of about 2e-9 ps. `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. The ng merge ran 42.8 ps early at node 7, about 6 ps a stage.
+signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them, and signoff/pending lists the gap as merge:stage_cells. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI's run of commit 6523e4a the largest difference was 9e-9 ps (at ss). `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. In the same run the ng merge ran 42.8 ps early at node 7 at tt, about 6 ps a stage.
 
 The kit draws the width and length offsets once for each device instance. The `m` copies of a merged device therefore share one draw, and a Monte Carlo on the merged netlists overstates those terms by up to the square root of the finger count. In a `signoff run` of the earlier 7.09 um cells with the merged netlists in every bench, stage_mc read step sigmas of 0.84 ps (falling) and 1.18 ps (rising), where CI's run of commit 51413d5 on Magic's netlists had read 0.52 ps and 0.39 ps, and the rising row failed. The cells are therefore used as follows.
 
@@ -55,9 +55,9 @@ The kit draws the width and length offsets once for each device instance. The `m
 |---|---|---|
 | stage_fall, stage_rise | merged, tap fingers apart | stage, arbiter, arbiter_hold, dco_hold, arbiter_mc |
 | stage_fall_mc, stage_rise_mc | Magic's | stage_mc |
-| trim, arb_nand | Magic's | every bench |
+| arb_nand | Magic's | every bench |
 
-The stage Monte Carlo rows therefore draw every finger apart. The arbiter Monte Carlo reads each offset as the skew at the node itself. The fingers that set it (the tap inverters and the arbiter) are drawn apart, and the merged line inverters only shape the edge into the node.
+The trim cell is signed off as a cell of its own and read by `make polyres`; the stage cells carry its devices in their own netlists. The stage Monte Carlo rows therefore draw every finger apart. The arbiter Monte Carlo reads each offset as the skew at the node itself. The fingers that set it (the tap inverters and the arbiter) are drawn apart, and the merged line inverters only shape the edge into the node.
 
 ## Taps and arbiters
 
@@ -120,7 +120,7 @@ The sizes in design/coarse_tdc.toml were set by hand against the extracted cells
 
 ## Results
 
-The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit CIHASH. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
+The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit 6523e4a. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
 
 | stage figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -157,8 +157,8 @@ The bench sets the lead of one step by moving STOP's launch by the lead that a f
 
 | Monte Carlo figure at tt | mean | sigma | row |
 |---|---|---|---|
-| falling step | SMC_FALL_MEAN ps | SMC_FALL_SIGMA ps | sigma 1.0 ps or less |
-| rising step | SMC_RISE_MEAN ps | SMC_RISE_SIGMA ps | sigma 1.0 ps or less |
+| falling step | 10.74 ps | 0.579 ps | sigma 1.0 ps or less |
+| rising step | 10.64 ps | 0.408 ps | sigma 1.0 ps or less |
 | falling-node arbiter offset | 3.33 ps | 0.977 ps | sigma 1.0 ps or less |
 | rising-node arbiter offset | 3.37 ps | 0.931 ps | sigma 1.0 ps or less |
 
@@ -172,23 +172,30 @@ Both arbiter sigmas sit within 7% of their limit, and a sigma from 30 samples is
 
 ## Simulation time
 
-CI's run of commit CIHASH took CPU_TOTAL CPU-minutes in `signoff run signoff/coarse_tdc.toml`, against 222.1 in CI's run of commit 51413d5 before this work and the 30 that the plan's budget (Budgets section of the architecture) gives the cell benches while their Monte Carlo still runs. Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples.
+CI's run of commit 6523e4a took 27.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml`, against 222.1 in CI's run of commit 51413d5 before this work and the 30 that the plan's budget (Budgets section of the architecture) gives the cell benches while their Monte Carlo still runs. Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples.
 
 | bench | runs | CPU-minutes at 51413d5 | CPU-minutes now | largest time step |
 |---|---|---|---|---|
-BENCH_ROWS
+| stage | tt, ss, ff (ss also searches the shortest pulse) | 29.4 | 6.8 (1.5, 3.7, 1.6) | 2 ps; 5 ps in the pulse search; the node-load run leaves the step to ngspice |
+| arbiter | tt, ss, ff | 36.6, with the hold checks | 3.1 (1.0, 1.1, 1.1) | 2 ps; 10 ps in the first run |
+| arbiter_hold | tt, ss, ff | in arbiter | 2.4 (0.8, 0.9, 0.7) | 5 ps; 10 ps in the first run; 500 ps in the two checks at 10 MS/s |
+| dco_hold | tt, ss, ff | 1.1 | 0.5 | 5 ps |
+| stage_mc | 30 samples at tt | 9.7 | 4.7 | 2 ps |
+| arbiter_mc | 30 samples at tt | 107.7 | 6.8 | 2 ps; 10 ps in the first run |
+| fault stuck_latch | arbiter_hold at tt, ss, ff (the arbiter bench at 51413d5) | 37.5 | 2.5 | as arbiter_hold |
+| fault dead_line | dco_hold at tt, ss, ff | 0.9 | 0.25 | 5 ps |
 
-The parts add up to CPU_PARTS minutes; drc, lvs, pex and signoff's own work take the rest. Every run uses `.options klu`.
+The parts add up to 26.9 minutes; drc, lvs, pex and signoff's own work take the rest. Every run uses `.options klu`.
 
 The CPU came down in these steps, each compared once with the method it replaced:
 
 - The stage cells are simulated on the merged netlists (see Merged netlists). `make mergecheck` compares every crossing of a seven-stage line with Magic's netlist at tt, ss and ff, and the stage bench's figures in the first `signoff run` on them equalled those of commit 51413d5 to the digits that the user guide printed (calibrated codes 14, 3 and 27, largest ss code step 0.543 ps, rising and falling steps 0.38% apart at tt, node load 119.4 fF at tt).
-- stage_mc runs on Magic's netlist through the _mc cells, drops the stage after node 5 and stops its transient at 0.8 ns instead of 1.2 ns. On the present cells the old deck (six stages, 1.2 ns) read step sigmas of 0.579 ps and 0.407 ps, and the new one 0.579 ps and 0.408 ps.
+- stage_mc runs on Magic's netlist through the _mc cells, drops the stage after node 5 and stops its transient at 0.8 ns instead of 1.2 ns. On the present cells the old deck (six stages, all on Magic's netlist, 1.2 ns) read step sigmas of 0.579 ps and 0.407 ps, and the new one 0.579 ps and 0.408 ps.
 - The stage bench's pulse search leaves the 31 arbiters off the pulse line, starts from a bracket of 2.5 to 5 stage delays instead of 2 to 8, and runs the narrow end and three halvings instead of both ends and four halvings. At ss on the present cells both found 231.6 ps, the old one in 314 CPU-seconds for the whole ss run and the new one in 232.
 - The hold checks moved from the arbiter bench to arbiter_hold, so the stuck_latch fault reruns only them. The arbiter benches drive short line pieces (see Benches), the arbiter bench's bracket is 16 ps with seven halvings instead of 30 ps with eight, each search run ends 0.7 ns after the later edge instead of 1.0 ns, the decision-time runs end there too instead of 1 ns later, the train check runs at a 5 ps step, and the calibration runs are 0.9 ns long instead of 1.2 ns. At tt on the present cells the old bench read offsets of 2.85 ps and 3.19 ps, a time constant of 33.73 ps and a capture delay of 828 ps in 219 CPU-seconds, and the new one 2.86 ps and 3.21 ps, 33.70 ps and 826 ps in 66 CPU-seconds, with arbiter_hold's 48 CPU-seconds for the hold checks (1 at both).
 - arbiter_mc drives two-stage pieces, halves a 20 ps bracket six times from its middle instead of testing both ends of a 30 ps one and halving it seven times, and stops each run 0.5 ns after the later edge instead of 0.6 ns. With no samples at tt the old deck read offsets of 2.80 ps and 3.13 ps and the new one 2.96 ps and 3.50 ps. Over 30 samples the old deck on the earlier 7.09 um cells with merged netlists read sigmas of 0.931 ps and 0.938 ps, and the new one reads 0.977 ps and 0.931 ps.
 
-A run that other figures lean on uses a largest time step of 2 ps. `python3 -m bucketvernier.stepcheck` (run on the cells of commit CIHASH, 149 CPU-seconds) runs the seven-stage line of `make mergecheck` (merged cells) with largest steps of 2, 5, 10 and 500 ps and compares every crossing with a 1 ps run at tt, ss and ff. The worst difference over the three corners, by node group:
+A run that other figures lean on uses a largest time step of 2 ps. `python3 -m bucketvernier.stepcheck` (run on the cells of commit 6523e4a, 149 CPU-seconds) runs the seven-stage line of `make mergecheck` (merged cells) with largest steps of 2, 5, 10 and 500 ps and compares every crossing with a 1 ps run at tt, ss and ff. The worst difference over the three corners, by node group:
 
 | largest step | line nodes | taps | arbiter outputs | used for |
 |---|---|---|---|---|
