@@ -62,6 +62,18 @@ Xl4 start_4 stop_4 q_4 qn_4 trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 t
 .control
 set num_threads=1
 
+* Source timing for the runs that move edges with alter, which needs no reset and so no new parse
+let tfirst = 20e-12
+let tedge = 30e-12
+let period = 100e-9
+let width = period/2 - tedge
+let period2 = 2*period
+let first = 1
+let level = 0
+let other = 0
+let t0 = 0
+let t2 = 0
+
 * Declare every value kept across runs
 let span = 8e-12
 let nsteps = 4
@@ -119,9 +131,18 @@ foreach bit 4 3 2 1 0
   foreach index 0 1 2 3 4
     let tmp = bits % 2
     alterparam c$index = $&tmp
+    if first = 0
+      let level = vsup*tmp
+      let other = vsup - level
+      alter vtrim$index dc = $&level
+      alter vtrimb$index dc = $&other
+    end
     let bits = floor(bits/2)
   end
-  reset
+  if first = 1
+    reset
+    let first = 0
+  end
   tran 1p 0.9n 0 5p
   let vsup = v(vdd)[0]
   let lev = 0.5*vsup
@@ -221,9 +242,20 @@ while step < nsteps
       let tmp = hi_$k
     end
     let try_{$k} = tmp
-    alterparam d_{$k} = $&tmp
   end
-  reset
+
+  * Move the edges of START and STOP
+  foreach k 3 4
+    let t0 = tfirst
+    let t2 = tfirst
+    if try_$k < 0
+      let t0 = tfirst - try_$k
+    else
+      let t2 = tfirst + try_$k
+    end
+    alter vstart_$k pulse = [ 0 $&vsup $&t0 $&tedge $&tedge $&width $&period ]
+    alter vstop_$k pulse = [ 0 $&vsup $&t2 $&tedge $&tedge $&width $&period2 ]
+  end
   let tend = tstop - 2e-12
   tran 1p $&tstop 0 5p
   foreach k 3 4
