@@ -107,6 +107,8 @@ foreach k 3 4
   let skew_lo_{$k} = 0
   let skew_hi_{$k} = 0
   let try_{$k} = 0
+  let moved_lo_{$k} = 0
+  let moved_hi_{$k} = 0
   let mid_{$k} = 0
   let later_{$k} = 0
   let win_{$k} = 0
@@ -226,21 +228,15 @@ foreach k 3 4
   end
 end
 
-* Try both bracket ends, then halve each bracket; an undecided latch fails the search
-let step = -2
+* Halve each bracket from its middle; an undecided latch fails the search, and so does an end that
+* never moves, because the offset then lies outside the bracket
+let step = 0
 while step < nsteps
   if ok_3 = 0 & ok_4 = 0
     break
   end
   foreach k 3 4
-    let tmp = 0.5*(lo_{$k} + hi_{$k})
-    if step = -2
-      let tmp = lo_$k
-    end
-    if step = -1
-      let tmp = hi_$k
-    end
-    let try_{$k} = tmp
+    let try_{$k} = 0.5*(lo_{$k} + hi_{$k})
   end
 
   * Move the edges of START and STOP
@@ -269,25 +265,25 @@ while step < nsteps
         echo "arbiter bench: $k latch undecided at the end of a search run"
         let ok_$k = 0
       end
-      if step = -2 & win_$k > 0
-        echo "arbiter bench: $k bracket does not hold, START wins at its low end"
-        let ok_$k = 0
-      end
-      if step = -1 & win_$k < 0
-        echo "arbiter bench: $k bracket does not hold, STOP wins at its high end"
-        let ok_$k = 0
-      end
       if win_$k > 0
         let hi_{$k} = try_$k
         let skew_hi_{$k} = skew_$k
+        let moved_hi_{$k} = 1
       else
         let lo_{$k} = try_$k
         let skew_lo_{$k} = skew_$k
+        let moved_lo_{$k} = 1
       end
     end
   end
   destroy all
   let step = step + 1
+end
+foreach k 3 4
+  if moved_lo_$k = 0 | moved_hi_$k = 0
+    echo "arbiter bench: $k bracket does not hold, one end never moved"
+    let ok_$k = 0
+  end
 end
 echo "arbiter bench: search done after $&nsteps halvings"
 

@@ -56,6 +56,12 @@ set num_threads=1
 let span = 10e-12
 let nsteps = 6
 let settle = 0.5e-9
+let tfirst = 20e-12
+let tedge = 30e-12
+let t0 = 0
+let t1 = 0
+let t2 = 0
+let t3 = 0
 let step = 0
 let tstop = 0
 let tend = 0
@@ -133,9 +139,27 @@ while step < nsteps
   foreach k 3 4
     let tmp = 0.5*(lo_{$k} + hi_{$k})
     let try_{$k} = tmp
-    alterparam d_{$k} = $&tmp
   end
-  reset
+
+  * Move the sources' edges directly, because a reset would parse the models again for every run
+  foreach k 3 4
+    let t0 = tfirst
+    let t2 = tfirst
+    if try_$k < 0
+      let t0 = tfirst - try_$k
+    else
+      let t2 = tfirst + try_$k
+    end
+    let t1 = t0 + tedge
+    let t3 = t2 + tedge
+    if $k = 3
+      alter vstart_3 pwl = [ 0 0 $&t0 0 $&t1 $&vsup ]
+      alter vstop_3 pwl = [ 0 0 $&t2 0 $&t3 $&vsup ]
+    else
+      alter vstart_4 pwl = [ 0 $&vsup $&t0 $&vsup $&t1 0 ]
+      alter vstop_4 pwl = [ 0 $&vsup $&t2 $&vsup $&t3 0 ]
+    end
+  end
   let tend = tstop - 2e-12
   tran 1p $&tstop 0 2p
   foreach k 3 4

@@ -249,8 +249,8 @@ else
 end
 
 * Bisect the shortest pulse that crosses 31 stages at the calibrated code, at the slow corner only,
-* because the pulse is widest there and the 31-stage line is the costliest run of the bench. The narrow
-* end must fail; the wide end is not run, and a search in which no pulse crossed fails instead.
+* because the pulse is widest there and the 31-stage line is the costliest run of the bench. The bracket
+* ends are not run; a search in which no pulse crossed, or every pulse crossed, fails instead.
 if supply lt 1.14
 alterparam load = 0
 alterparam pulse = 1
@@ -276,12 +276,9 @@ set edge = "$&edge"
 let wide_ok = 0
 let narrow_ok = 1
 let ok = 0
-let trial = -1
+let trial = 0
 while trial lt $pulse_steps
   let width = (narrow + wide)/2
-  if trial eq -1
-    let width = narrow
-  end
   let flat = width - edge
   let stop = 150e-12 + width + 36*stage
   let settled = stop - 20e-12
@@ -298,19 +295,12 @@ while trial lt $pulse_steps
   set width = "$&width_ps"
   set ok = "$&ok"
   echo "stage bench: pulse of $width ps crosses 31 stages: $ok"
-  if trial eq -1
-    let narrow_ok = ok
-    if ok eq 1
-      break
-    end
-  end
-  if trial ge 0
-    if ok eq 1
-      let wide = width
-      let wide_ok = 1
-    else
-      let narrow = width
-    end
+  if ok eq 1
+    let wide = width
+    let wide_ok = 1
+  else
+    let narrow = width
+    let narrow_ok = 0
   end
   let trial = trial + 1
 end
