@@ -47,7 +47,7 @@ The floorplan comes to 15,605 um2, under the budget of 16,000 um2, which keeps 4
 
 signoff simulates every bench on one extracted netlist for each cell. For stage_fall and stage_rise that netlist is the project's own, build/merged/CELL.spice, written by `python3 -m bucketvernier.merge` from Magic's (build/extracted/CELL.spice, from `signoff extract`). Fingers with the same four nets, model, width and length become `m` copies of one finger, with the junction area and perimeter of each net averaged over the fingers as the simulator sees them. Where Magic wrote as=0, the kit computes a finger's geometry itself, and the merge takes that geometry. Every capacitor is kept. The merge never writes one device with `ng` fingers, because the kit divides that device's gate fringe capacitance by ng. The fingers of the tap inverters (nets TAPS, TAPT and the inner tap nodes) stay one line each. stage_fall drops from 160 devices to 54, and stage_rise from 176 to 70.
 
-signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them, and signoff/pending lists the gap as merge:stage_cells. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI's run of commit 6523e4a the largest difference was 9e-9 ps (at ss). `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. In the same run the ng merge ran 42.8 ps early at node 7 at tt, about 6 ps a stage.
+signoff's lvs and pex would pass a wrong merge too, so `make mergecheck` stands in for them, and signoff/pending lists the gap as merge:stage_cells. It simulates a seven-stage line with arbiters on nodes 1 to 6 at tt, ss and ff, once on Magic's netlists and once on the merged ones, and fails if any 50% crossing moves by more than 0.1 ps or any node crosses a different number of times. In CI's run of commit 1bd1c81 the largest difference was 9e-9 ps (at ss). `make mergecheck-fault` merges with tests/faults/ng_merge.patch and succeeds only when the check fails. In the same run the ng merge ran 42.8 ps early at node 7 at tt, about 6 ps a stage.
 
 The kit draws the width and length offsets once for each device instance. The `m` copies of a merged device therefore share one draw, and a Monte Carlo on the merged netlists overstates those terms by up to the square root of the finger count. In a `signoff run` of the earlier 7.09 um cells with the merged netlists in every bench, stage_mc read step sigmas of 0.84 ps (falling) and 1.18 ps (rising), where CI's run of commit 51413d5 on Magic's netlists had read 0.52 ps and 0.39 ps, and the rising row failed. The cells are therefore used as follows.
 
@@ -102,7 +102,7 @@ and the arbiter bench prints it as capture_ps from its own decision time at 1 ps
 
 The arbiter benches drive short pieces of line entered at node 2. The falling-node arbiter sits on the taps of the stage after node 3, one stage behind the input, and the rising-node arbiter on those after node 4, two stages behind it. The rising piece runs two stages further, so that the arbiter and arbiter_hold benches calibrate on the steps from node 3 to node 5. arbiter_mc's rising piece starts at node 3, one stage behind its arbiter.
 
-An arbiter's offset is START's lead at its node (line node crossings at half supply) when the latch changes sides. The arbiter bench tests both ends of a 16 ps bracket and halves it seven times (0.125 ps). arbiter_mc halves a 20 ps bracket six times (0.31 ps) from its middle, and a bracket end that never moved fails the sample, because the offset then lies outside. arbiter_hold only needs its checks 10 ps and about 1 ps from the offset, so it halves a 16 ps bracket four times at a 5 ps time step (1 ps) and writes the offsets to its log. In every search an undecided latch at the end of a run voids the figure. arbiter_mc stops each run 0.5 ns after the later edge, which resolves the latch at tt, where its samples run; at ss it leaves a latch near its threshold undecided. Near the offset either side may win, so the hold check at 1 ps only asks that the latch decides, holds and resets.
+An arbiter's offset is START's lead at its node (line node crossings at half supply) when the latch changes sides. Every search halves its bracket from the middle, and a bracket end that never moved voids the figure, because the offset then lies outside the bracket. The arbiter bench halves a 16 ps bracket seven times (0.125 ps) and arbiter_mc a 20 ps bracket six times (0.31 ps). arbiter_hold only needs its checks 10 ps and about 1 ps from the offset, so it halves a 16 ps bracket four times at a 5 ps time step (1 ps) and writes the offsets to its log. The searches move the source edges with `alter`, because a reset parses the kit's models again. In every search an undecided latch at the end of a run voids the figure. arbiter_mc stops each run 0.5 ns after the later edge, which resolves the latch at tt, where its samples run; at ss it leaves a latch near its threshold undecided. Near the offset either side may win, so the hold check at 1 ps only asks that the latch decides, holds and resets.
 
 The Monte Carlo decks carry the tt calibrated code as `.param code`, and the stage bench checks at tt that it equals the code it calibrates to (row mc_code).
 
@@ -120,7 +120,7 @@ The sizes in design/coarse_tdc.toml were set by hand against the extracted cells
 
 ## Results
 
-The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit 6523e4a. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
+The figures below come from the extracted cells in the `signoff run signoff/coarse_tdc.toml` of CI's script on a clean clone of commit 1bd1c81. The Monte Carlo rows use 30 fixed-seed mismatch samples at tt, at trim code 14.
 
 | stage figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -172,30 +172,30 @@ Both arbiter sigmas sit within 7% of their limit, and a sigma from 30 samples is
 
 ## Simulation time
 
-CI's run of commit 6523e4a took 27.1 CPU-minutes in `signoff run signoff/coarse_tdc.toml`, against 222.1 in CI's run of commit 51413d5 before this work and the 30 that the plan's budget (Budgets section of the architecture) gives the cell benches while their Monte Carlo still runs. Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples.
+CI's run of commit 1bd1c81 took 26.4 CPU-minutes in `signoff run signoff/coarse_tdc.toml`, against 222.1 in CI's run of commit 51413d5 before this work and the 30 that the plan's budget (Budgets section of the architecture) gives the cell benches while their Monte Carlo still runs. Each ngspice run has one thread, so the table gives each bench's share from the wall time of its run folders (from the command file to the end of the log), summed over corners or samples.
 
 | bench | runs | CPU-minutes at 51413d5 | CPU-minutes now | largest time step |
 |---|---|---|---|---|
-| stage | tt, ss, ff (ss also searches the shortest pulse) | 29.4 | 6.8 (1.5, 3.7, 1.6) | 2 ps; 5 ps in the pulse search; the node-load run leaves the step to ngspice |
-| arbiter | tt, ss, ff | 36.6, with the hold checks | 3.1 (1.0, 1.1, 1.1) | 2 ps; 10 ps in the first run |
-| arbiter_hold | tt, ss, ff | in arbiter | 2.4 (0.8, 0.9, 0.7) | 5 ps; 10 ps in the first run; 500 ps in the two checks at 10 MS/s |
-| dco_hold | tt, ss, ff | 1.1 | 0.5 | 5 ps |
-| stage_mc | 30 samples at tt | 9.7 | 4.7 | 2 ps |
-| arbiter_mc | 30 samples at tt | 107.7 | 6.8 | 2 ps; 10 ps in the first run |
-| fault stuck_latch | arbiter_hold at tt, ss, ff (the arbiter bench at 51413d5) | 37.5 | 2.5 | as arbiter_hold |
-| fault dead_line | dco_hold at tt, ss, ff | 0.9 | 0.25 | 5 ps |
+| stage | tt, ss, ff (ss also searches the shortest pulse) | 29.4 | 6.7 (1.6, 3.5, 1.7) | 2 ps; 5 ps in the pulse search; the node-load run leaves the step to ngspice |
+| arbiter | tt, ss, ff | 36.6, with the hold checks | 2.8 (1.0, 1.0, 0.9) | 2 ps; 10 ps in the first run |
+| arbiter_hold | tt, ss, ff | in arbiter | 2.0 (0.7, 0.7, 0.6) | 5 ps; 10 ps in the first run; 500 ps in the two checks at 10 MS/s |
+| dco_hold | tt, ss, ff | 1.1 | 0.6 | 5 ps |
+| stage_mc | 30 samples at tt | 9.7 | 4.4 | 2 ps |
+| arbiter_mc | 30 samples at tt | 107.7 | 7.0 | 2 ps; 10 ps in the first run |
+| fault stuck_latch | arbiter_hold at tt, ss, ff (the arbiter bench at 51413d5) | 37.5 | 2.2 | as arbiter_hold |
+| fault dead_line | dco_hold at tt, ss, ff | 0.9 | 0.4 | 5 ps |
 
-The parts add up to 26.9 minutes; drc, lvs, pex and signoff's own work take the rest. Every run uses `.options klu`.
+The parts add up to 26.1 minutes; drc, lvs, pex and signoff's own work take the rest. The figure moves with the machine's other load: four CI runs during this work, on benches that differ only in their searches, read 27.1, 30.2, 27.3 and 26.4 CPU-minutes, the 30.2 on the same commit as a 27.1. Every run uses `.options klu`.
 
 The CPU came down in these steps, each compared once with the method it replaced:
 
 - The stage cells are simulated on the merged netlists (see Merged netlists). `make mergecheck` compares every crossing of a seven-stage line with Magic's netlist at tt, ss and ff, and the stage bench's figures in the first `signoff run` on them equalled those of commit 51413d5 to the digits that the user guide printed (calibrated codes 14, 3 and 27, largest ss code step 0.543 ps, rising and falling steps 0.38% apart at tt, node load 119.4 fF at tt).
 - stage_mc runs on Magic's netlist through the _mc cells, drops the stage after node 5 and stops its transient at 0.8 ns instead of 1.2 ns. On the present cells the old deck (six stages, all on Magic's netlist, 1.2 ns) read step sigmas of 0.579 ps and 0.407 ps, and the new one 0.579 ps and 0.408 ps.
-- The stage bench's pulse search leaves the 31 arbiters off the pulse line, starts from a bracket of 2.5 to 5 stage delays instead of 2 to 8, and runs the narrow end and three halvings instead of both ends and four halvings. At ss on the present cells both found 231.6 ps, the old one in 314 CPU-seconds for the whole ss run and the new one in 232.
-- The hold checks moved from the arbiter bench to arbiter_hold, so the stuck_latch fault reruns only them. The arbiter benches drive short line pieces (see Benches), the arbiter bench's bracket is 16 ps with seven halvings instead of 30 ps with eight, each search run ends 0.7 ns after the later edge instead of 1.0 ns, the decision-time runs end there too instead of 1 ns later, the train check runs at a 5 ps step, and the calibration runs are 0.9 ns long instead of 1.2 ns. At tt on the present cells the old bench read offsets of 2.85 ps and 3.19 ps, a time constant of 33.73 ps and a capture delay of 828 ps in 219 CPU-seconds, and the new one 2.86 ps and 3.21 ps, 33.70 ps and 826 ps in 66 CPU-seconds, with arbiter_hold's 48 CPU-seconds for the hold checks (1 at both).
-- arbiter_mc drives two-stage pieces, halves a 20 ps bracket six times from its middle instead of testing both ends of a 30 ps one and halving it seven times, and stops each run 0.5 ns after the later edge instead of 0.6 ns. With no samples at tt the old deck read offsets of 2.80 ps and 3.13 ps and the new one 2.96 ps and 3.50 ps. Over 30 samples the old deck on the earlier 7.09 um cells with merged netlists read sigmas of 0.931 ps and 0.938 ps, and the new one reads 0.977 ps and 0.931 ps.
+- The stage bench's pulse search leaves the 31 arbiters off the pulse line, starts from a bracket of 2.5 to 5 stage delays instead of 2 to 8, and runs three halvings instead of both ends and four halvings; a search in which every pulse crossed, or none did, fails. At ss on the present cells both found 231.6 ps, the old one in 314 CPU-seconds for the whole ss run and the new one in 232.
+- The hold checks moved from the arbiter bench to arbiter_hold, so the stuck_latch fault reruns only them. The arbiter benches drive short line pieces (see Benches), the arbiter bench halves a 16 ps bracket seven times instead of testing both ends of a 30 ps one and halving it eight times, the search and decision runs move the source edges with `alter` instead of a reset, each search run ends 0.7 ns after the later edge instead of 1.0 ns, the decision-time runs end there too instead of 1 ns later, the train check runs at a 5 ps step, and the calibration runs are 0.9 ns long instead of 1.2 ns. At tt on the present cells the old bench read offsets of 2.85 ps and 3.19 ps, a time constant of 33.73 ps and a capture delay of 828 ps, in 219 CPU-seconds with one other run beside it. The new one reads 2.86 ps and 3.21 ps, 33.70 ps and 826 ps, and took 58 CPU-seconds in CI's run of 1bd1c81, with arbiter_hold's 41 CPU-seconds for the hold checks (1 at both). arbiter_hold's own offsets, from its 1 ps bracket at a 5 ps step, lie within 0.4 ps of the arbiter bench's at every corner.
+- arbiter_mc drives two-stage pieces, halves a 20 ps bracket six times from its middle instead of testing both ends of a 30 ps one and halving it seven times, moves the source edges with `alter` instead of a reset, and stops each run 0.5 ns after the later edge instead of 0.6 ns. On the present cells the 60 offsets of the 30 samples moved by at most 0.002 ps against the runs with a reset. With no samples at tt the old deck read offsets of 2.80 ps and 3.13 ps and the new one 2.96 ps and 3.50 ps. Over 30 samples the old deck on the earlier 7.09 um cells with merged netlists read sigmas of 0.931 ps and 0.938 ps, and the new one reads 0.977 ps and 0.931 ps.
 
-A run that other figures lean on uses a largest time step of 2 ps. `python3 -m bucketvernier.stepcheck` (run on the cells of commit 6523e4a, 149 CPU-seconds) runs the seven-stage line of `make mergecheck` (merged cells) with largest steps of 2, 5, 10 and 500 ps and compares every crossing with a 1 ps run at tt, ss and ff. The worst difference over the three corners, by node group:
+A run that other figures lean on uses a largest time step of 2 ps. `python3 -m bucketvernier.stepcheck` (run on the cells of commit 1bd1c81, which are those of db08222, in 149 CPU-seconds) runs the seven-stage line of `make mergecheck` (merged cells) with largest steps of 2, 5, 10 and 500 ps and compares every crossing with a 1 ps run at tt, ss and ff. The worst difference over the three corners, by node group:
 
 | largest step | line nodes | taps | arbiter outputs | used for |
 |---|---|---|---|---|
