@@ -120,13 +120,13 @@ def kit_folder():
     return folder
 
 
-def header(corner, kit):
+def header(corner, kit, title="Merge check"):
     """Model lines as signoff writes them for the corner."""
     models = kit / "models"
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
     sections = (("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
                 ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}"))
-    lines = [f"* Merge check at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
+    lines = [f"* {title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
     lines += [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
     lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 klu", f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}"]
@@ -151,10 +151,10 @@ def prepare(run, kit, corner_deck):
     (run.folder / "line.sp").write_text(corner_deck)
 
 
-def simulate(run):
+def simulate(run, tag="mergecheck"):
     """Run ngspice in the run's folder and keep its log there; a failure is kept in run.error."""
     cells = " ".join(str(path) for path in run.cells)
-    print(f"mergecheck: {run.label} started: {cells}", flush=True)
+    print(f"{tag}: {run.label} started: {cells}".rstrip(": "), flush=True)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     started = time.monotonic()
     try:
@@ -166,15 +166,15 @@ def simulate(run):
             process.returncode = os.waitstatus_to_exitcode(status)
     except OSError as error:
         run.error = f"ngspice cannot start: {error}"
-        print(f"mergecheck: {run.label} failed: {run.error}", flush=True)
+        print(f"{tag}: {run.label} failed: {run.error}", flush=True)
         return run
     wall = time.monotonic() - started
     cpu = usage.ru_utime + usage.ru_stime
     if process.returncode != 0:
         run.error = f"ngspice exited with {process.returncode}, see {run.folder / 'ngspice.log'}"
-        print(f"mergecheck: {run.label} failed after {wall:.0f} s: {run.error}", flush=True)
+        print(f"{tag}: {run.label} failed after {wall:.0f} s: {run.error}", flush=True)
     else:
-        print(f"mergecheck: {run.label} finished in {wall:.0f} s, {cpu:.0f} s CPU", flush=True)
+        print(f"{tag}: {run.label} finished in {wall:.0f} s, {cpu:.0f} s CPU", flush=True)
     return run
 
 

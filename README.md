@@ -40,6 +40,8 @@ Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (
 
 `make column` stacks four stage rows as the block's floorplan does (every other row turned by 180 degrees, neighbouring rows sharing their rails) and runs the kit's three DRC decks on them, because signoff checks each cell alone.
 
+`python3 -m bucketvernier.stagesim` times the falling and rising steps of a loaded stage from the design file's schematic at chosen corners and trim codes (`--codes 0 14 31`), with an extra load and wire capacitance on every line node (`--load`, `--wire`). It is the simulation that the sizing tool will build on, and it is not part of `make test`.
+
 `python3 -m bucketvernier.stepcheck` measures the crossing error of each largest time step that the benches use against a 1 ps reference on the same seven-stage line. It is not part of `make test`.
 
 Magic's IHP extraction gives gate poly no resistance, so no simulated figure sees it. `make polyres` stands in for the trim capacitors, whose gates hang on the START node: it reads build/gds/trim.gds and fails when the RC of the poly wired to NODE exceeds 1% of the smallest calibrated step (0.1025 ps). You can point the same check at any cell, for example `python3 -m bucketvernier.polyres build/gds/arb_nand.gds arb_nand --limit-ps 1`.
