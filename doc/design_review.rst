@@ -195,7 +195,7 @@ A review of the first landed cells re-ran their benches on the extracted cells a
      - Finding 15 of the plan's review: the CPU budget left out calibration, the builds and the faults, and the first landed cell benches took 108.8 CPU-minutes in ``signoff run signoff/coarse_tdc.toml``; after the repairs of the stage and arbiters they took 222.1, against 30 for the cell benches while their Monte Carlo still runs.
      - high
      - The stage cells are simulated on netlists with their parallel fingers merged into ``m`` copies (own check ``make mergecheck`` and its planted ng merge), the Monte Carlo stages that set the steps keep Magic's fingers, the hold checks have their own bench so that the stuck_latch fault reruns only them, and the searches use narrower brackets, shorter transients and shorter line pieces, each compared once with the method it replaced.
-     - The CPU-minutes that CI prints for ``signoff run signoff/coarse_tdc.toml`` and the table of each bench's CPU time, largest time step and crossing error in the coarse TDC user guide, section Simulation time.
+     - The CPU-minutes that CI prints for ``signoff run signoff/coarse_tdc.toml`` (26.4 in CI's run of commit 1bd1c81) and the table of each bench's CPU time, largest time step and crossing error in the coarse TDC user guide, section Simulation time.
    * - 18
      - Finding 18 of the plan's review: a calibration interval taken from the locked DCO period lies in the window that the LSB and range rows need only between about 2.6 GHz and 3.2 GHz.
      - medium
