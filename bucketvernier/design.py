@@ -121,3 +121,18 @@ def load(path, check_installed=True):
     if not path.is_file():
         raise DesignError(f"design file {path} does not exist")
     return parse(path.read_text(), str(path), check_installed)
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def dump(design, title):
+    """A design file's text for the design, every section in the reader's order, with a title line."""
+    lines = [f"# {title}", f'kit = "{design["kit"]}"']
+    for section, names in SECTIONS.items():
+        for name in names:
+            device = design[section][name]
+            lines += ["", f"[{section}.{name}]", f"w = {_number(device.w)}", f"l = {_number(device.l)}",
+                      f"ng = {device.ng}", f"count = {device.count}"]
+    return "\n".join(lines) + "\n"

@@ -102,20 +102,21 @@ class Step:
         return (self.fall + self.rise) / 2
 
 
-def deck(sizes, corner, kit, codes, load_ff=0.0, wire_ff=0.0, step_ps=2):
+def deck(sizes, corner, kit, codes, load_ff=0.0, wire_ff=0.0, step_ps=2, start_wire_ff=0.0):
     """A batch deck that times the falling and rising steps of a loaded stage at each trim code."""
     if not codes:
         raise SimError("no trim code to simulate")
     bad = [code for code in codes if not (isinstance(code, int) and 0 <= code < CODES)]
     if bad:
         raise SimError(f"trim code {bad[0]} is not one of 0 to {CODES - 1}")
-    for name, value in (("load", load_ff), ("wire", wire_ff)):
+    for name, value in (("load", load_ff), ("wire", wire_ff), ("START wire", start_wire_ff)):
         if not math.isfinite(value) or value < 0:
             raise SimError(f"{name} of {value} fF is not a capacitance")
 
-    # Add the node load of the block to every line node
-    extra = load_ff + wire_ff
-    caps = "\n".join(f"C{line}{node} {line}{node} VSS {extra:g}f" for node in range(1, 7) for line in "ST") if extra else ""
+    # Add the node load of the block to every line node, and the START node's own extra wiring
+    extra = {"S": load_ff + wire_ff + start_wire_ff, "T": load_ff + wire_ff}
+    caps = "\n".join(f"C{line}{node} {line}{node} VSS {extra[line]:g}f" for node in range(1, 7) for line in "ST"
+                     if extra[line])
 
     # Hold every trim input at 0 until the control block sets the code
     trims = "\n".join([f"Vtrim{bit} trim{bit} 0 0" for bit in range(netlist.TRIM_BITS)]
@@ -161,14 +162,14 @@ def log_problem(path):
     return f"ngspice reported '{problem.strip()}'" if problem else ""
 
 
-def simulate_corners(sizes, corners, codes, out, load_ff=0.0, wire_ff=0.0, jobs=2, tag="stagesim"):
+def simulate_corners(sizes, corners, codes, out, load_ff=0.0, wire_ff=0.0, jobs=2, tag="stagesim", start_wire_ff=0.0):
     """Run one loaded-stage deck per corner side by side and return corner -> code -> Step."""
     kit = mergecheck.kit_folder()
     runs = []
     for corner in corners:
         folder = Path(out) / corner.name
         run = mergecheck.Run(corner, "stage", folder, [])
-        mergecheck.prepare(run, kit, deck(sizes, corner, kit, codes, load_ff, wire_ff))
+        mergecheck.prepare(run, kit, deck(sizes, corner, kit, codes, load_ff, wire_ff, start_wire_ff=start_wire_ff))
         runs.append(run)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         list(pool.map(lambda run: mergecheck.simulate(run, tag=tag), runs))
@@ -190,6 +191,7 @@ def main(argv=None):
     parser.add_argument("--codes", nargs="+", type=int, default=[0, 31])
     parser.add_argument("--load", type=float, default=0.0, help="extra load on every line node, fF")
     parser.add_argument("--wire", type=float, default=0.0, help="wire capacitance of every line node, fF")
+    parser.add_argument("--start-wire", type=float, default=0.0, help="extra wire capacitance of every START node, fF")
     parser.add_argument("--limits", default="signoff/coarse_tdc.limits.toml", help="config that defines the corners")
     parser.add_argument("--out", default="build/stagesim")
     parser.add_argument("--jobs", type=int, default=2)
@@ -197,7 +199,8 @@ def main(argv=None):
     try:
         sizes = designfile.load(args.design)
         corners = mergecheck.read_corners(args.limits, args.corners)
-        found = simulate_corners(sizes, corners, args.codes, args.out, args.load, args.wire, args.jobs)
+        found = simulate_corners(sizes, corners, args.codes, args.out, args.load, args.wire, args.jobs,
+                                 start_wire_ff=args.start_wire)
     except (designfile.DesignError, mergecheck.CheckError, SimError) as error:
         print(f"stagesim: FAIL ({error})", flush=True)
         return 1
