@@ -20,7 +20,7 @@ MERGED := $(MERGED_CELLS:%=build/merged/%.spice)
 # Tap buffer fingers stay apart, because the arbiter Monte Carlo reads their length offsets
 KEEP_NETS := TAPS TAPT TAPSB TAPTB
 
-.PHONY: all netlists layouts merged test unit polyres floorplan column mergecheck mergecheck-fault signoff clean
+.PHONY: all netlists layouts merged test unit polyres floorplan column mergecheck mergecheck-fault sizing signoff clean
 
 all: netlists layouts merged
 
@@ -45,7 +45,7 @@ merged: $(MERGED)
 build/merged/%.spice: build/extracted/%.spice bucketvernier/merge.py
 	$(PYTHON) -m bucketvernier.merge $< $@ --keep $(KEEP_NETS)
 
-test: unit all polyres floorplan column mergecheck mergecheck-fault signoff
+test: unit all polyres floorplan column mergecheck mergecheck-fault sizing signoff
 
 unit:
 	$(PYTHON) -m pytest tests
@@ -99,6 +99,14 @@ column: build/gds/stage_rise.gds build/gds/stage_fall.gds
 	$(KLAYOUT) -b -r $(DRC_DECKS)/rule_decks/sg13g2_maximal.drc -rd input=$(CURDIR)/build/column/column.gds -rd report=$(CURDIR)/build/column/extra.lyrdb \
 		$(DRC_ARGS) -rd run_mode=flat > build/column/extra.log
 	$(PYTHON) -m bucketvernier.drcreport build/column/front.lyrdb build/column/back.lyrdb build/column/extra.lyrdb
+
+# Size the 10 ps design from the present one, then find its START widths by brute force and compare.
+# The node wiring is the net capacitance of the extracted stage cells: 16.5 fF on a STOP node (TIN and
+# TOUT) and 8 fF more on a START node (SIN and SOUT).
+SIZE_ARGS := --step 10 --stages 31 --load 0 --wire 16.5 --start-wire 8
+sizing: $(SOURCES)
+	$(PYTHON) -m bucketvernier size $(SIZE_ARGS) --out build/sizing/design.toml --runs build/sizing/runs
+	$(PYTHON) -m bucketvernier.sweep --step 10 --wire 16.5 --start-wire 8 --tool build/sizing/design.toml --out build/sizing/sweep
 
 # Run every config, print its CPU time, and fail at the end if any run failed
 signoff: all

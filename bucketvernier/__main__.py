@@ -1,5 +1,6 @@
 # Command line
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -38,6 +39,7 @@ def main(argv=None):
 
 def run_size(args):
     """Size, then write the design file and its tables only when every step has succeeded."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         base = design.load(args.base)
         sizes, tables, seconds = size.size(base, args.step, args.stages, args.load, args.wire, args.runs, args.jobs,
@@ -50,9 +52,11 @@ def run_size(args):
     command = (f"bucketvernier size --step {args.step:g} --stages {args.stages} --load {args.load:g} "
                f"--wire {args.wire:g} --start-wire {args.start_wire:g} --base {args.base}")
     out.write_text(design.dump(sizes, f"Written by {command}"))
-    out.with_suffix(".md").write_text(f"Steps predicted by {command}\n\n" + sizing.markdown(tables, args.step))
+    out.with_suffix(".md").write_text(f"# Steps predicted by {command}\n\n" + sizing.markdown(tables, args.step))
     out.with_suffix(".csv").write_text(sizing.csv(tables))
-    print(f"bucketvernier size: wrote {out} and its tables in {seconds:.0f} s")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"bucketvernier size: wrote {out} and its tables in {seconds:.0f} s, {cpu:.0f} CPU-seconds of ngspice")
     return 0
 
 

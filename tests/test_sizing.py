@@ -117,3 +117,30 @@ def test_scaled_design_stays_on_grid(tmp_path):
 def test_design_file_round_trip():
     base = designfile.load("design/coarse_tdc.toml")
     assert designfile.parse(designfile.dump(base, "Coarse TDC device sizes")) == base
+
+
+def test_uninstalled_kit_writes_nothing(tmp_path, capsys):
+    print("sizing: a design file naming the kit nokit")
+    from bucketvernier.__main__ import main
+    base = designfile.load("design/coarse_tdc.toml")
+    text = designfile.dump(base, "Design on a kit that is not installed").replace('kit = "ihp-sg13g2"', 'kit = "nokit"')
+    (tmp_path / "nokit.toml").write_text(text)
+    out = tmp_path / "sized.toml"
+    status = main(["size", "--step", "10", "--stages", "31", "--load", "0", "--base", str(tmp_path / "nokit.toml"),
+                   "--out", str(out), "--runs", str(tmp_path / "runs")])
+    assert status == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists() and not out.with_suffix(".md").exists()
+
+
+def test_failed_simulation_writes_nothing(tmp_path, monkeypatch):
+    from bucketvernier import stagesim
+    from bucketvernier.__main__ import main
+
+    def failing(*args, **kwargs):
+        raise stagesim.SimError("tt/stage: ngspice exited with 1")
+
+    monkeypatch.setattr(size, "size", failing)
+    out = tmp_path / "sized.toml"
+    assert main(["size", "--step", "10", "--stages", "31", "--load", "0", "--out", str(out)]) == 2
+    assert not out.exists()

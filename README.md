@@ -12,7 +12,7 @@ You build every schematic and layout into build/ from source with:
 make
 ```
 
-You run the unit tests, the build, the poly resistance check, the stage column check, the merged netlist check with its planted fault, and `signoff run` on each configuration with:
+You run the unit tests, the build, the poly resistance check, the floorplan and stage column checks, the merged netlist check with its planted fault, the sizing tool with its sweep, and `signoff run` on each configuration with:
 
 ```
 make test
@@ -40,7 +40,9 @@ Note that DRC runs the kit's own KLayout deck, while LVS is signoff's own flow (
 
 `make column` stacks four stage rows as the block's floorplan does (every other row turned by 180 degrees, neighbouring rows sharing their rails) and runs the kit's three DRC decks on them, because signoff checks each cell alone.
 
-`python3 -m bucketvernier.stagesim` times the falling and rising steps of a loaded stage from the design file's schematic at chosen corners and trim codes (`--codes 0 14 31`), with an extra load and wire capacitance on every line node (`--load`, `--wire`). It is the simulation that the sizing tool will build on, and it is not part of `make test`.
+`make sizing` runs the sizing tool (`python3 -m bucketvernier size`) for the 10 ps design and checks its START widths against a brute-force sweep (`python3 -m bucketvernier.sweep`). doc/sizing.md is its user guide and says what it does not do yet.
+
+`python3 -m bucketvernier.stagesim` times the falling and rising steps of a loaded stage from the design file's schematic at chosen corners and trim codes (`--codes 0 14 31`), with an extra load and wire capacitance on every line node (`--load`, `--wire`). The sizing tool and the sweep are built on it. It is not part of `make test` by itself.
 
 `python3 -m bucketvernier.stepcheck` measures the crossing error of each largest time step that the benches use against a 1 ps reference on the same seven-stage line. It is not part of `make test`.
 
