@@ -23,6 +23,7 @@ def main(argv=None):
     solve.add_argument("--out", default="build/sizing/design.toml", help="design file to write")
     solve.add_argument("--runs", default="build/sizing/runs", help="folder of the simulations")
     solve.add_argument("--jobs", type=int, default=8)
+    solve.add_argument("--samples", type=int, default=20, help="fixed-seed mismatch samples for the step's sigma")
     args = parser.parse_args(argv)
 
     try:
@@ -42,8 +43,8 @@ def run_size(args):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         base = design.load(args.base)
-        sizes, tables, seconds = size.size(base, args.step, args.stages, args.load, args.wire, args.runs, args.jobs,
-                                           start_wire_ff=args.start_wire)
+        sizes, tables, seconds, mismatch = size.size(base, args.step, args.stages, args.load, args.wire, args.runs,
+                                                     args.jobs, start_wire_ff=args.start_wire, samples=args.samples)
     except (design.DesignError, mergecheck.CheckError, stagesim.SimError, sizing.SizingError) as error:
         print(f"bucketvernier size: {error}; nothing written", file=sys.stderr)
         return 2
@@ -52,7 +53,11 @@ def run_size(args):
     command = (f"bucketvernier size --step {args.step:g} --stages {args.stages} --load {args.load:g} "
                f"--wire {args.wire:g} --start-wire {args.start_wire:g} --base {args.base}")
     out.write_text(design.dump(sizes, f"Written by {command}"))
-    out.with_suffix(".md").write_text(f"# Steps predicted by {command}\n\n" + sizing.markdown(tables, args.step))
+    code, samples, sigma = mismatch
+    spread = (f"\nStep sigma at tt and code {code}, over {samples} fixed-seed mismatch samples with every finger its own "
+              f"instance: {sigma['fall'][1]:.3f} ps falling (mean {sigma['fall'][0]:.3f} ps), {sigma['rise'][1]:.3f} ps "
+              f"rising (mean {sigma['rise'][0]:.3f} ps).\n")
+    out.with_suffix(".md").write_text(f"# Steps predicted by {command}\n\n" + sizing.markdown(tables, args.step) + spread)
     out.with_suffix(".csv").write_text(sizing.csv(tables))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -120,15 +120,18 @@ def kit_folder():
     return folder
 
 
-def header(corner, kit, title="Merge check"):
-    """Model lines as signoff writes them for the corner."""
+def header(corner, kit, title="Merge check", seed=None):
+    """Model lines as signoff writes them for the corner; with a seed, the mismatch sections of a sample."""
     models = kit / "models"
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = (("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
-                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}"))
+    mismatch = "" if seed is None else "_mismatch"
+    sections = (("MOSlv", f"mos_{corner.process}{mismatch}"), ("MOShv", f"mos_{corner.process}{mismatch}"),
+                ("RES", f"res_{corner.res}{mismatch}"), ("CAP", f"cap_{corner.cap}{mismatch}"),
+                ("HBT", f"hbt_{corner.hbt}{mismatch}"), ("DIO", f"dio_{diode}"))
     lines = [f"* {title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
     lines += [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 klu", f".temp {corner.temp:g}",
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={1 if seed is None else seed} klu",
+              f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}"]
     return lines
 

@@ -16,6 +16,7 @@ PERTURBATION = (0.05, 0.05, 0.08)
 
 # Aim below the 0.55 ps code step, so that the grid of the drawn sizes keeps it
 CODE_STEP_AIM = 0.053
+SIGMA_LIMIT_PS = 1.0
 BALANCE_CODE = 16
 LIMIT_LOG = 0.5
 
@@ -53,6 +54,15 @@ def evaluate(sizes, corners, out, label, load_ff, wire_ff, jobs, start_wire_ff=0
     return {corner: sizing.table(steps) for corner, steps in found.items()}
 
 
+def check_sigma(sigma):
+    """Fail a step sigma over the limit on either edge, because the tool cannot yet lengthen or repeat devices."""
+    edge, worst = sizing.worst_edge({edge: sigma[edge][1] for edge in sizing.EDGES})
+    if round(worst, 9) > SIGMA_LIMIT_PS:
+        raise sizing.SizingError(f"the {edge} step's sigma is {worst:.3f} ps, over {SIGMA_LIMIT_PS} ps, and the tool "
+                                 "does not yet choose gate length or instance count")
+    return edge, worst
+
+
 def check_request(step_ps, stages, load_ff, wire_ff):
     if not (math.isfinite(step_ps) and step_ps > 0):
         raise sizing.SizingError(f"a step of {step_ps} ps cannot be sized")
@@ -64,7 +74,7 @@ def check_request(step_ps, stages, load_ff, wire_ff):
 
 
 def size(base, step_ps, stages, load_ff, wire_ff, out, jobs=8, limits="signoff/coarse_tdc.limits.toml",
-         start_wire_ff=0.0):
+         start_wire_ff=0.0, samples=20):
     """Solve START's widths and the trim's length for the step, and return the sizes with their tables."""
     check_request(step_ps, stages, load_ff, wire_ff)
     check_request(step_ps, stages, load_ff, start_wire_ff)
@@ -102,4 +112,12 @@ def size(base, step_ps, stages, load_ff, wire_ff, out, jobs=8, limits="signoff/c
     if low < 0 or high < 0:
         raise sizing.SizingError(f"the trim band cannot cover the corners: {low:.2f} codes to spare at ss, "
                                  f"{high:.2f} at ff")
-    return scaled(base, x), tables, time.monotonic() - started
+    # Take the step's sigma from fixed-seed mismatch samples at tt and its calibrated code
+    sizes = scaled(base, x)
+    code = sizing.calibrate(tables["tt"], step_ps)[0]
+    tt = next(corner for corner in corners if corner.name == "tt")
+    sigma = stagesim.step_sigma(sizes, tt, code, samples, Path(out) / "mismatch", load_ff, wire_ff, start_wire_ff, jobs)
+    print(f"size: step sigma at tt and code {code}: {sigma['fall'][1]:.3f} ps falling, {sigma['rise'][1]:.3f} ps rising, "
+          f"over {samples} samples", flush=True)
+    check_sigma(sigma)
+    return sizes, tables, time.monotonic() - started, (code, samples, sigma)

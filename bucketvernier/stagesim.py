@@ -102,7 +102,46 @@ class Step:
         return (self.fall + self.rise) / 2
 
 
-def deck(sizes, corner, kit, codes, load_ff=0.0, wire_ff=0.0, step_ps=2, start_wire_ff=0.0):
+def junctions(width_um, fingers):
+    """Source and drain area and perimeter of a whole device as the kit computes them (um2, um)."""
+    z1, z2, wmin = 0.34, 0.38, 0.15
+    finger = max(width_um / fingers, wmin)
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    source = finger * (2 * z1 + max(0, (fingers - 2) / 2) * z2)
+    drain = finger * z2 / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2)
+    drain_perimeter = (finger + z2) * fingers
+    return source, drain, source_perimeter, drain_perimeter
+
+
+DEVICE_LINE = re.compile(r"^(XM\S+) (.*) w=(\S+)u l=(\S+)u ng=(\d+)$")
+
+
+def split_fingers(text):
+    """Every device of ng fingers written as ng single-finger instances, as the extraction writes them.
+
+    The kit draws the width and length offsets once for each instance, so a Monte Carlo on multi-finger
+    instances understates the mismatch of the extracted cells. Each finger gets its share of the whole
+    device's junctions, so the split leaves the nominal circuit as it was.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line)
+        if not match or int(match.group(5)) == 1:
+            lines.append(line)
+            continue
+        name, nets, width, length, fingers = match.group(1), match.group(2), float(match.group(3)), match.group(4), int(match.group(5))
+        source, drain, source_perimeter, drain_perimeter = (value / fingers for value in junctions(width, fingers))
+        for index in range(fingers):
+            lines.append(f"{name}_f{index} {nets} w={width / fingers:.6g}u l={length}u ng=1 as={source:.6g}p "
+                         f"ad={drain:.6g}p ps={source_perimeter:.6g}u pd={drain_perimeter:.6g}u")
+    return "\n".join(lines)
+
+
+def deck(sizes, corner, kit, codes, load_ff=0.0, wire_ff=0.0, step_ps=2, start_wire_ff=0.0, seed=None):
     """A batch deck that times the falling and rising steps of a loaded stage at each trim code."""
     if not codes:
         raise SimError("no trim code to simulate")
@@ -122,7 +161,10 @@ def deck(sizes, corner, kit, codes, load_ff=0.0, wire_ff=0.0, step_ps=2, start_w
     trims = "\n".join([f"Vtrim{bit} trim{bit} 0 0" for bit in range(netlist.TRIM_BITS)]
                       + [f"Vtrimb{bit} trimb{bit} 0 {{vdd}}" for bit in range(netlist.TRIM_BITS)])
     cells = "\n".join(netlist.subckt(cell, sizes) for cell in SCHEMATIC_CELLS)
-    parts = mergecheck.header(corner, kit, title=f"Loaded stage at {corner.name}")
+    if seed is not None:
+        cells = split_fingers(cells)
+    title = f"Loaded stage at {corner.name}" + ("" if seed is None else f", mismatch sample {seed}")
+    parts = mergecheck.header(corner, kit, title=title, seed=seed)
     parts += [cells, LINE.format(caps=caps), STIMULUS.format(trims=trims),
               CONTROL.format(codes=" ".join(str(code) for code in codes), step=f"{step_ps:g}", steps=STEPS_FILE)]
     return "\n".join(parts)
@@ -181,6 +223,40 @@ def simulate_corners(sizes, corners, codes, out, load_ff=0.0, wire_ff=0.0, jobs=
     if failed:
         raise SimError(f"{failed[0].label}: {failed[0].error}")
     return {run.corner.name: read_steps(run.folder / STEPS_FILE, codes) for run in runs}
+
+
+def step_sigma(sizes, corner, code, samples, out, load_ff=0.0, wire_ff=0.0, start_wire_ff=0.0, jobs=2):
+    """Mean and sigma of the falling and rising steps at one code over fixed-seed mismatch samples.
+
+    Returns {"fall": (mean, sigma), "rise": (mean, sigma)}; every sample runs in its own folder.
+    """
+    if samples < 2:
+        raise SimError(f"{samples} mismatch samples give no sigma")
+    kit = mergecheck.kit_folder()
+    runs = []
+    for seed in range(1, samples + 1):
+        run = mergecheck.Run(corner, f"sample{seed}", Path(out) / f"sample{seed}", [])
+        mergecheck.prepare(run, kit, deck(sizes, corner, kit, [code], load_ff, wire_ff, start_wire_ff=start_wire_ff,
+                                          seed=seed))
+        runs.append(run)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(lambda run: mergecheck.simulate(run, tag="mismatch"), runs))
+    for run in runs:
+        if not run.error:
+            run.error = log_problem(run.folder / "ngspice.log")
+    failed = [run for run in runs if run.error]
+    if failed:
+        raise SimError(f"{failed[0].label}: {failed[0].error}")
+    steps = [read_steps(run.folder / STEPS_FILE, [code])[code] for run in runs]
+    return {edge: spread([getattr(step, edge) for step in steps]) for edge in ("fall", "rise")}
+
+
+def spread(values):
+    """Mean and sample sigma."""
+    if len(values) < 2:
+        raise SimError("a sigma needs two values or more")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def main(argv=None):

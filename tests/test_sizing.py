@@ -144,3 +144,15 @@ def test_failed_simulation_writes_nothing(tmp_path, monkeypatch):
     out = tmp_path / "sized.toml"
     assert main(["size", "--step", "10", "--stages", "31", "--load", "0", "--out", str(out)]) == 2
     assert not out.exists()
+
+
+@pytest.mark.parametrize("fall,rise,ok", [(0.9999, 0.5, True), (1.0001, 0.5, False), (0.5, 1.0001, False),
+                                          (0.5, 1.0, True)])
+def test_sigma_just_past_the_limit_in_either_edge(fall, rise, ok):
+    print(f"sizing: step sigmas {fall} and {rise} ps")
+    sigma = {"fall": (10.0, fall), "rise": (10.0, rise)}
+    if ok:
+        assert size.check_sigma(sigma)[1] == max(fall, rise)
+    else:
+        with pytest.raises(sizing.SizingError):
+            size.check_sigma(sigma)

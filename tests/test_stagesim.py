@@ -71,3 +71,43 @@ def test_negative_load_fails():
     corner, = mergecheck.read_corners(LIMITS, ["tt"])
     with pytest.raises(stagesim.SimError):
         stagesim.deck(designfile.load(ROOT / "design" / "coarse_tdc.toml"), corner, Path("kit"), [0], load_ff=-1)
+
+
+def test_spread_against_hand_calculation():
+    print("stagesim: sigma of 1, 2, 3, 4 is sqrt(5/3)")
+    mean, sigma = stagesim.spread([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx((5 / 3) ** 0.5)
+    with pytest.raises(stagesim.SimError):
+        stagesim.spread([1.0])
+
+
+def test_fingers_split_into_instances():
+    print("stagesim: a two-finger 4.4 um NMOS as two 2.2 um instances with the kit's junctions shared")
+    text = "XMSTARTN_0 SOUT SIN VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2\nXMHN0 SN0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1"
+    lines = stagesim.split_fingers(text).splitlines()
+    assert len(lines) == 3
+    # even ng: source 2 x z1 x finger, drain z2 / 2 x ng x finger, over two fingers
+    assert lines[0] == ("XMSTARTN_0_f0 SOUT SIN VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.418p "
+                        "ps=5.08u pd=2.58u")
+    assert lines[2].endswith("ng=1")
+
+
+def test_kit_junctions_of_odd_fingers():
+    area, drain, perimeter, drain_perimeter = stagesim.junctions(3.0, 3)
+    assert area == drain == pytest.approx(1.0 * (0.34 + 0.38))
+    assert perimeter == pytest.approx(2 * (1.0 * 2 + 0.34 + 0.38))
+
+
+def test_mismatch_deck_takes_the_mismatch_sections_and_seed():
+    corner, = mergecheck.read_corners(LIMITS, ["tt"])
+    text = stagesim.deck(designfile.load(ROOT / "design" / "coarse_tdc.toml"), corner, Path("kit"), [14], seed=7)
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text and ".option seed=7 klu" in text
+    nominal = stagesim.deck(designfile.load(ROOT / "design" / "coarse_tdc.toml"), corner, Path("kit"), [14])
+    assert "mismatch" not in nominal and ".option seed=1 klu" in nominal
+
+
+def test_too_few_samples_fail():
+    corner, = mergecheck.read_corners(LIMITS, ["tt"])
+    with pytest.raises(stagesim.SimError):
+        stagesim.step_sigma(designfile.load(ROOT / "design" / "coarse_tdc.toml"), corner, 14, 1, "unused")

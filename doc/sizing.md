@@ -35,6 +35,8 @@ The wiring of the 10 ps design comes from the net capacitance of the extracted s
 
 The schematic with lumped wiring is close to the extracted stage but not equal to it. At tt and code 14 it gave steps of 10.75 ps and 10.79 ps against the extracted 10.59 ps and 10.55 ps, and a stage delay of 58.5 ps against 51.0 ps (a `stagesim` run on the present design file and CI's run of commit 1bd1c81). The tool's figures below are therefore predictions on that schematic.
 
+The kit gives a device of ng fingers the gate fringe of one finger, while the extraction writes every finger as its own device with a fringe each. The schematic's multi-finger devices therefore carry less gate capacitance than the extracted cells. Split into single fingers with the same junctions, the tool's 10 ps design at tt and code 14 went from 10.45 ps and 10.52 ps to 10.97 ps and 11.12 ps, and its stage delay from 58.0 ps to 64.7 ps. The lumped wiring, taken from Magic's net capacitance, then overstates the extracted delay further. Matching the wiring and the finger split to the extraction is still to be done.
+
 ## How it sizes
 
 The tool keeps STOP's inverter and the shape of every other device of the base design, and moves three quantities: START's NMOS width, START's PMOS width and the trim capacitors' length. It simulates code 0 and each single trim bit at tt, ss and ff, and predicts every other code by adding the increments of its bits. It then solves three conditions:
@@ -57,21 +59,26 @@ A `make sizing` run on the sources of the commit that adds this guide moved STAR
 
 The base design predicted an ss code step of 0.599 ps on the same schematic, where the extracted stage bench measures 0.543 ps, so the tool shortened the trim capacitors. The present cells are not re-sized from this result.
 
+## Step sigma
+
+After sizing, the tool runs 20 fixed-seed mismatch samples (`--samples`) of the loaded stage at tt and the tt calibrated code, with the kit's mismatch sections and every finger split into its own instance, because the kit draws the width and length offsets once for each instance. A sigma over 1.0 ps on either edge ends with an error, because the tool cannot yet lengthen or repeat devices. For the 10 ps design, in the run of the next section, it gave 0.774 ps (falling) and 0.577 ps (rising), against the extracted stage_mc's 0.579 ps and 0.408 ps for the present cells over 30 samples. The split fingers' extra gate fringe (above) slows the sampled stages, so the estimate lies on the high side.
+
 ## The sweep
 
 The sweep starts from the base design's START widths with the tool's trim length. It balances the two edges at tt and code 16 by the NMOS width and centres the trim band by scaling both widths, first on a grid of 0.94 to 1.06 and then in steps of 0.25% until the residual changes sign, and interpolates each zero. It then simulates both choices at every corner and compares them. The widths must agree within 1%, and the steps at the tool's calibrated codes within 3%. The steps are compared at the same codes because two nearly equal choices can calibrate one code apart.
 
 | | START NMOS | START PMOS | CPU-seconds |
 |---|---|---|---|
-| tool | 4.3400 um | 8.4000 um | 316 |
+| tool | 4.3400 um | 8.4000 um | 726, of which 346 for the 20 mismatch samples |
 | sweep | 4.3275 um | 8.4026 um | 436 |
 | apart | 0.29% | 0.03% | |
 
-The steps at the tool's calibrated codes agree within 1.41%. Both CPU figures come from the same `make sizing` run.
+The steps at the tool's calibrated codes agree within 1.41%. The tool's CPU time comes from a run of `python3 -m bucketvernier size` with the `make sizing` options, and the sweep's from `make sizing`, both on the sources of the commit that adds the mismatch samples; the tool took 316 CPU-seconds without them.
 
 ## Not done yet
 
-- The step's sigma from the kit's whole mismatch model, and the choice of gate length and instance count that holds it at 1.0 ps.
+- The choice of gate length and instance count that holds the step's sigma at 1.0 ps; the tool only reports the sigma and fails above it.
+- Nominal tables on split fingers, with the wiring matched to the extracted stage's delay.
 - Sizing STOP's inverter, which other targets than 10 ps need.
 - Re-sizing the cells from the tool's design file, bringing them through `signoff run`, and comparing the predicted steps with the stage bench's extracted figures at every corner.
 - A hand calculation of one fitted delay (R x C from the fitted resistance and the node load).
