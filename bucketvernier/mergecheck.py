@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,9 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 LIMIT_PS = 0.1
+
+# ngspice can end a batch run with status 0 after a failed command, so its log is read as well
+LOG_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 END_S = 3e-9
 STAGE_CELLS = ("stage_fall", "stage_rise")
 ARBITER_CELL = "arb_nand"
@@ -154,6 +158,15 @@ def prepare(run, kit, corner_deck):
     (run.folder / "line.sp").write_text(corner_deck)
 
 
+def log_problem(path):
+    """The first error line of an ngspice log, or a note that the log is missing; empty when clean."""
+    path = Path(path)
+    if not path.is_file():
+        return f"{path} is missing"
+    problem = next((line for line in path.read_text(errors="replace").splitlines() if LOG_ERROR.search(line)), None)
+    return f"ngspice reported '{problem.strip()}'" if problem else ""
+
+
 def simulate(run, tag="mergecheck"):
     """Run ngspice in the run's folder and keep its log there; a failure is kept in run.error."""
     cells = " ".join(str(path) for path in run.cells)
@@ -175,6 +188,9 @@ def simulate(run, tag="mergecheck"):
     cpu = usage.ru_utime + usage.ru_stime
     if process.returncode != 0:
         run.error = f"ngspice exited with {process.returncode}, see {run.folder / 'ngspice.log'}"
+    else:
+        run.error = log_problem(run.folder / "ngspice.log")
+    if run.error:
         print(f"{tag}: {run.label} failed after {wall:.0f} s: {run.error}", flush=True)
     else:
         print(f"{tag}: {run.label} finished in {wall:.0f} s, {cpu:.0f} s CPU", flush=True)

@@ -14,7 +14,6 @@ SCHEMATIC_CELLS = ("trim", "stage_fall", "stage_rise", "arb_nand")
 STEPS_FILE = "steps.dat"
 CODES = 32
 STEP_LINE = re.compile(r"^code=(\d+) fall=(\S+) rise=(\S+) delay=(\S+)$")
-LOG_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 
 # Short line of the stage bench: stage k+1 loads node k, and nodes 3 and 4 carry their arbiters
 LINE = """\
@@ -195,13 +194,13 @@ def read_steps(path, codes):
     return {code: found[code] for code in codes}
 
 
-def log_problem(path):
-    """The first error line of an ngspice log, or a note that the log is missing; empty when clean."""
-    path = Path(path)
-    if not path.is_file():
-        return f"{path} is missing"
-    problem = next((line for line in path.read_text(errors="replace").splitlines() if LOG_ERROR.search(line)), None)
-    return f"ngspice reported '{problem.strip()}'" if problem else ""
+def run_all(runs, jobs, tag):
+    """Run prepared decks side by side; the first run that failed, or whose log holds an error, fails all."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(lambda run: mergecheck.simulate(run, tag=tag), runs))
+    failed = [run for run in runs if run.error]
+    if failed:
+        raise SimError(f"{failed[0].label}: {failed[0].error}")
 
 
 def simulate_corners(sizes, corners, codes, out, load_ff=0.0, wire_ff=0.0, jobs=2, tag="stagesim", start_wire_ff=0.0):
@@ -213,15 +212,7 @@ def simulate_corners(sizes, corners, codes, out, load_ff=0.0, wire_ff=0.0, jobs=
         run = mergecheck.Run(corner, "stage", folder, [])
         mergecheck.prepare(run, kit, deck(sizes, corner, kit, codes, load_ff, wire_ff, start_wire_ff=start_wire_ff))
         runs.append(run)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(lambda run: mergecheck.simulate(run, tag=tag), runs))
-    # ngspice can end with status 0 after a failed command, so its log is read as well
-    for run in runs:
-        if not run.error:
-            run.error = log_problem(run.folder / "ngspice.log")
-    failed = [run for run in runs if run.error]
-    if failed:
-        raise SimError(f"{failed[0].label}: {failed[0].error}")
+    run_all(runs, jobs, tag)
     return {run.corner.name: read_steps(run.folder / STEPS_FILE, codes) for run in runs}
 
 
@@ -239,14 +230,7 @@ def step_sigma(sizes, corner, code, samples, out, load_ff=0.0, wire_ff=0.0, star
         mergecheck.prepare(run, kit, deck(sizes, corner, kit, [code], load_ff, wire_ff, start_wire_ff=start_wire_ff,
                                           seed=seed))
         runs.append(run)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(lambda run: mergecheck.simulate(run, tag="mismatch"), runs))
-    for run in runs:
-        if not run.error:
-            run.error = log_problem(run.folder / "ngspice.log")
-    failed = [run for run in runs if run.error]
-    if failed:
-        raise SimError(f"{failed[0].label}: {failed[0].error}")
+    run_all(runs, jobs, "mismatch")
     steps = [read_steps(run.folder / STEPS_FILE, [code])[code] for run in runs]
     return {edge: spread([getattr(step, edge) for step in steps]) for edge in ("fall", "rise")}
 

@@ -8,14 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bucketvernier.mergecheck import (ARBITER_CELL, LINE_NODES, STAGE_CELLS, CheckError, Run, deck, kit_folder,
+from bucketvernier.mergecheck import (ARBITER_CELL, LINE_NODES, LOG_ERROR, STAGE_CELLS, CheckError, Run, deck, kit_folder,
                                       prepare, read_corners, read_crossings, read_waves, simulate)
 
 DECISION_NODES = [f"{name}{index}" for name in ("q", "qn") for index in range(1, 7)]
 RAIL_MARGIN = 0.1
 
-# ngspice can end a batch run with status 0 after a failed analysis, so its log is read as well
-LOG_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 
 
 @dataclass

@@ -1,6 +1,5 @@
 # Brute-force width sweep
 import argparse
-import math
 import resource
 import sys
 import time
@@ -70,10 +69,6 @@ class Sweep:
         found = self.simulate(label, nmos_w, pmos_w, ["ss", "ff"], list(sizing.BIT_CODES))
         low, high = sizing.margins({name: sizing.table(steps) for name, steps in found.items()}, self.step_ps)
         return low - high
-
-    def search(self, measure, label, factors, make):
-        points = [(factor, measure(f"{label}{index}", *make(factor))) for index, factor in enumerate(factors)]
-        return crossing(points)
 
     def walk(self, measure, label, make, slope):
         """Step by 0.25 % from the present point towards zero until the value changes sign, at most 12 steps."""

@@ -44,10 +44,10 @@ def test_log_with_an_error_fails(tmp_path):
     print("stagesim: an ngspice error in a log that ended with status 0")
     log = tmp_path / "ngspice.log"
     log.write_text("Circuit: loaded stage\nError: RHS \"supply*(bits % 2)\" invalid\n")
-    assert "RHS" in stagesim.log_problem(log)
+    assert "RHS" in mergecheck.log_problem(log)
     log.write_text("Circuit: loaded stage\nNote: Simulation executed from .control section\n")
-    assert stagesim.log_problem(log) == ""
-    assert "missing" in stagesim.log_problem(tmp_path / "absent.log")
+    assert mergecheck.log_problem(log) == ""
+    assert "missing" in mergecheck.log_problem(tmp_path / "absent.log")
 
 
 def test_deck_holds_the_codes_and_the_node_load():
