@@ -1,7 +1,5 @@
 # Sizing tool
-import argparse
 import math
-import sys
 import time
 from pathlib import Path
 
