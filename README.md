@@ -1,6 +1,6 @@
 # bucketvernier
 
-bucketvernier is a vernier time-to-digital converter (TDC) for the ADPLL front end of an IHP SG13G2 shuttle tile, with the Python tools that size and draw it. The first block is a 5-bit coarse vernier TDC. START enters a slow line and STOP a fast line of 31 inverting stages, and an arbiter on every node decides which edge arrived first, so the outputs form a thermometer code of the input interval. A 5-bit trim of switched MOS capacitor pairs on the START nodes holds the step near 10.5 ps at every corner.
+bucketvernier is a vernier time-to-digital converter (TDC) for the ADPLL front end of an IHP SG13G2 shuttle tile, with the Python tools that size and draw it. The first block is a 5-bit coarse vernier TDC. START enters a slow line and STOP a fast line of 31 inverting stages, and an arbiter on every node decides which edge arrived first, so the outputs form a thermometer code of the input interval. A 5-bit trim of switched MOS capacitor pairs on the START nodes holds the step near 10.5 ps at every corner, once the calibration has run at that corner's supply and temperature.
 
 Every device is an SG13G2 low-voltage transistor (`sg13_lv_nmos`, `sg13_lv_pmos`) at 1.2 V. The layouts are drawn by klayout.db scripts from the kit's SG13_dev PCells.
 

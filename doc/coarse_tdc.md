@@ -75,7 +75,7 @@ TRIM[4:0] adds capacitance to every START node and so lengthens the step. Bit b 
 
 The pair is nearly linear over the swing, so a falling and a rising node see the same increment and the same edge shape. An NMOS capacitor alone acts only above its threshold, which slows the top of a rising edge and moved the offset of a rising-node arbiter by about 5 ps from code 0 to code 31 in schematic probes. The hold devices scale with the bit like the switches. A hold of one size let the diffusion of bit 4 follow the node, so bit 4 added 0.53 ps where a code added 0.33 ps at tt, and the ss code step broke 0.55 ps.
 
-A calibration searches TRIM from the MSB down and keeps each bit while a reference interval of 32 steps of 10.8 ps (346 ps) still reads as full scale, that is while 32 times the step is 346 ps or less. The stage bench applies the same search to its table of steps (bucketvernier/calibration.py). Code 0 must lie below the calibration band at ss and code 31 above it at ff, no code may lower the step, and one code may raise the ss step by no more than 0.55 ps, for the search to land in the band.
+A calibration searches TRIM from the MSB down and keeps each bit while a reference interval of 32 steps of 10.8 ps (346 ps) still reads as full scale, that is while 32 times the step is 346 ps or less. The stage bench applies the same search to its table of steps (bucketvernier/calibration.py). Code 0 must lie below the calibration band at ss and code 31 above it at ff, no code may lower the step, and one code may raise the ss step by no more than 0.55 ps, for the search to land in the band. The calibrated code holds the step only at the supply and temperature at which the search ran, because the step moves with the supply. Run the calibration again whenever the supply or the temperature has moved.
 
 Magic's extraction gives gate poly no resistance, so the capacitor gates are contacted on every finger pair and joined on Metal1. `make polyres` reads the drawn trim cell and holds the RC of its worst gate poly under 1% of the smallest calibrated step (0.1025 ps).
 
